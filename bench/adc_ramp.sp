@@ -1,0 +1,53 @@
+Lofaz whole-circuit ramp
+.include $ROOT/cir/lofaz_slice.spice
+.include $ROOT/cir/lofaz_adc.spice
+.param fsample = 250e6
+.param period = {1/fsample}
+.param tclk = 1n
+.param lsb = 0.03125
+.param first = 6
+.param count = 128
+.param tfirst = {tclk + first*period + period/2}
+.param slope = {17*lsb/(count*period)}
+.param tstop = {tclk + (first + count + 4)*period}
+
+* SUPPLIES AND REFERENCE
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vrefp vrp_s 0 0.85
+rrp vrp_s vrp 2
+crp vrp 0 50p
+vrefn vrn_s 0 0.35
+rrn vrn_s vrn 2
+crn vrn 0 50p
+ibias avdd ibias 20u
+
+* INPUT RAMP
+* 17 LSB over the 128 counted samples, centred on the full scale, through 50 ohm
+vin vin_s 0 PWL(0 {0.35 - 0.5*lsb - slope*tfirst} {tstop} {0.35 - 0.5*lsb + slope*(tstop - tfirst)})
+rin vin_s vin 50
+
+* CLOCK AND RESET
+* rst_n is released a quarter period after a falling clk edge, two periods after clk starts
+vclk clk_s 0 PULSE(0 {dvdd} {tclk} 50p 50p {period/2 - 50p} {period})
+rclk clk_s clk 50
+vrst rst_s 0 PWL(0 0 {tclk + 2.75*period} 0 {tclk + 2.75*period + 100p} {dvdd})
+rrst rst_s rst_n 50
+
+* MACRO
+xdut vin vrp vrn ibias clk rst_n code0 code1 code2 code3 avdd dvdd 0 lofaz_adc
+ccode0 code0 0 10f
+ccode1 code1 0 10f
+ccode2 code2 0 10f
+ccode3 code3 0 10f
+
+.tran 100p {tstop}
+.control
+set noaskquit
+save time v(clk) v(rst_n) v(vin) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.lclk) v(code0) v(code1) v(code2) v(code3) v(avdd) v(dvdd) v(vrp_s) v(vrn_s) i(vavdd) i(vdvdd) i(vrefp) i(vrefn)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.dat v(clk) v(rst_n) v(vin) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.lclk) v(code0) v(code1) v(code2) v(code3) v(avdd) v(dvdd) v(vrp_s) v(vrn_s) i(vavdd) i(vdvdd) i(vrefp) i(vrefn)
+.endc
+.end

@@ -1,0 +1,72 @@
+Lofaz slice decision time
+.include $ROOT/cir/lofaz_slice.spice
+.param period = 4n
+.param vtap = 0.6
+
+* SUPPLIES, BIAS, TAP
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+ibias avdd ibias 20u
+xbias ibias nbias 0 lofaz_bias
+vtap tap_s 0 {vtap}
+rtap tap_s ref 100                           ; Thevenin resistance of a mid-ladder tap
+
+* INPUT
+* Each small input follows a large one of the other sign, so the SR output must toggle.
+* The input moves during p2, after the sampling instant.
+vin vin_s 0 PWL(0 {vtap - 0.05} 6.6n {vtap - 0.05} 6.7n {vtap + 0.0078} 10.6n {vtap + 0.0078}
++ 10.7n {vtap + 0.05} 14.6n {vtap + 0.05} 14.7n {vtap - 0.0078})
+rin vin_s vin 50
+* CLOCKS
+* clk starts high, so the operating point is found with the feedback switches closed
+vclk clk_s 0 PULSE({dvdd} 0 {period/2} 50p 50p {period/2 - 50p} {period})
+rclk clk_s clk 50
+xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd 0 lofaz_clkgen
+* the fourteen other slices on the phase lines
+cp1 p1 0 250f
+cp1b p1b 0 500f
+cp1e p1e 0 80f
+cp1eb p1eb 0 120f
+cp2 p2 0 250f
+cp2b p2b 0 500f
+clclk lclk 0 200f
+celk eclk 0 60f
+
+* SLICE
+xslice vin ref p1 p1b p1e p1eb p2 p2b lclk nbias t avdd 0 lofaz_slice
+ct t 0 20f
+
+.option method=gear reltol=1e-4
+.control
+set noaskquit
+save v(t) v(lclk) v(avdd) v(xslice.dp) v(xslice.dn)
+tran 5p 21n
+meas tran supply find v(avdd) at=1n
+let half = supply/2
+
+* PLUS 7.8 MV, THIRD DECISION
+meas tran edge_up when v(lclk)=$&half rise=3
+meas tran out_up when v(t)=$&half rise=1 td=$&edge_up
+let before = edge_up - 20e-12
+meas tran dplus find v(xslice.dp) at=$&before
+meas tran dminus find v(xslice.dn) at=$&before
+let swing_up = dplus - dminus
+
+* MINUS 7.8 MV, FIFTH DECISION
+meas tran edge_down when v(lclk)=$&half rise=5
+meas tran out_down when v(t)=$&half fall=1 td=$&edge_down
+let before = edge_down - 20e-12
+meas tran dplus find v(xslice.dp) at=$&before
+meas tran dminus find v(xslice.dn) at=$&before
+let swing_down = dplus - dminus
+
+let rise_ns = (out_up - edge_up)*1e9
+let fall_ns = (out_down - edge_down)*1e9
+let decision = max(rise_ns, fall_ns)
+let gain = (swing_up - swing_down)/0.0156
+echo "decision_rise_ns = $&rise_ns"
+echo "decision_fall_ns = $&fall_ns"
+echo "decision_ns = $&decision"
+echo "a_alpha = $&gain"
+.endc
+.end

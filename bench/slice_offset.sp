@@ -1,0 +1,130 @@
+Lofaz slice offset by successive approximation
+.include $ROOT/cir/lofaz_slice.spice
+* The search moves only the input source, with alter and no reset, so every step
+* tests the same mismatch draw. The last two inputs are applied again at the end
+* and must give the same decisions.
+.param period = 4n
+.param vtap = 0.6
+
+* SUPPLIES, BIAS, TAP
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+ibias avdd ibias 20u
+xbias ibias nbias 0 lofaz_bias
+vtap tap_s 0 {vtap}
+rtap tap_s ref 100                           ; Thevenin resistance of a mid-ladder tap
+
+* INPUT
+vin vin_s 0 {vtap}
+rin vin_s vin 50
+
+* CLOCKS
+* clk starts high, so the operating point is found with the feedback switches closed
+vclk clk_s 0 PULSE({dvdd} 0 {period/2} 50p 50p {period/2 - 50p} {period})
+rclk clk_s clk 50
+xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd 0 lofaz_clkgen
+* the fourteen other slices on the phase lines
+cp1 p1 0 250f
+cp1b p1b 0 500f
+cp1e p1e 0 80f
+cp1eb p1eb 0 120f
+cp2 p2 0 250f
+cp2b p2b 0 500f
+clclk lclk 0 200f
+celk eclk 0 60f
+
+* SLICE
+xslice vin ref p1 p1b p1e p1eb p2 p2b lclk nbias t avdd 0 lofaz_slice
+ct t 0 20f
+
+.option method=gear reltol=1e-4
+.control
+set noaskquit
+save v(t) v(lclk) v(avdd) v(xslice.dp) v(xslice.dn)
+let low = -0.032
+let supply = 0
+let half = 0
+let level = 0
+let lclk_at = 0
+let before = 0
+let dplus = 0
+let dminus = 0
+let up = 0
+let down = 0
+let repeat_failures = 0
+let high = 0.032
+let tested6 = 0
+let tested7 = 0
+let decided6 = 0
+let decided7 = 0
+let decision = 0
+let step = 0
+while step < 8
+  let trial = (low + high)/2
+  let vtest = 0.6 + trial
+  alter vin dc = $&vtest
+  tran 20p 13n
+  meas tran level find v(t) at=12.9n
+  meas tran supply find v(avdd) at=12.9n
+  let decision = level gt supply/2
+  if step = 6
+    let tested6 = trial
+    let decided6 = decision
+  end
+  if step = 7
+    let tested7 = trial
+    let decided7 = decision
+  end
+  if decision
+    let high = trial
+  else
+    let low = trial
+  end
+  let step = step + 1
+end
+
+* REPEAT CHECK
+let vtest = 0.6 + tested6
+alter vin dc = $&vtest
+tran 20p 13n
+meas tran level find v(t) at=12.9n
+meas tran supply find v(avdd) at=12.9n
+if (level gt supply/2) ne decided6
+  let repeat_failures = repeat_failures + 1
+end
+let vtest = 0.6 + tested7
+alter vin dc = $&vtest
+tran 20p 13n
+meas tran level find v(t) at=12.9n
+meas tran supply find v(avdd) at=12.9n
+if (level gt supply/2) ne decided7
+  let repeat_failures = repeat_failures + 1
+end
+
+* GAIN TO THE LATCH INPUT
+alter vin dc = 0.61
+tran 20p 13n
+meas tran supply find v(avdd) at=12.9n
+let half = supply/2
+meas tran lclk_at when v(lclk)=$&half rise=3
+let before = lclk_at - 20e-12
+meas tran dplus find v(xslice.dp) at=$&before
+meas tran dminus find v(xslice.dn) at=$&before
+let up = dplus - dminus
+alter vin dc = 0.59
+tran 20p 13n
+meas tran supply find v(avdd) at=12.9n
+let half = supply/2
+meas tran lclk_at when v(lclk)=$&half rise=3
+let before = lclk_at - 20e-12
+meas tran dplus find v(xslice.dp) at=$&before
+meas tran dminus find v(xslice.dn) at=$&before
+let down = dplus - dminus
+
+let offset = 1000*(low + high)/2
+let gain = (up - down)/0.02
+echo "offset_mv = $&offset"
+echo "repeat_failures = $&repeat_failures"
+echo "a_alpha = $&gain"
+.endc
+.end

@@ -1,0 +1,125 @@
+"""Figures of the whole-circuit ramp from its ngspice record."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lofaz import linearity as lin
+
+# Code register output is valid from one eclk edge to the next, and eclk is clk
+# inverted, so every code is read at a rising clk edge.
+LATENCY_PERIODS = 3      # sampling instant to the clk edge where its code is read
+SETTLE_PERIODS = 4       # synchroniser release and pipeline fill after rst_n rises
+SAMPLES = 128
+
+SIGNALS = ["v(clk)", "v(rst_n)", "v(vin)", "v(xdut.p1)", "v(xdut.p2)", "v(xdut.p1e)",
+           "v(xdut.lclk)", "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(avdd)",
+           "v(dvdd)", "v(vrp_s)", "v(vrn_s)", "i(vavdd)", "i(vdvdd)", "i(vrefp)", "i(vrefn)"]
+SUPPLIES = [("v(avdd)", "i(vavdd)"), ("v(dvdd)", "i(vdvdd)"),
+            ("v(vrp_s)", "i(vrefp)"), ("v(vrn_s)", "i(vrefn)")]
+
+
+def average_power(time, record, start, stop):
+    """Mean of V x I delivered by every bench supply and reference source, in W."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise lin.RecordError(f"power window {start:.3g} .. {stop:.3g} s outside the record")
+    grid = np.linspace(start, stop, 20001)
+    total = np.zeros_like(grid)
+    for volts, amps in SUPPLIES:
+        # ngspice gives the current into the source's positive node
+        total += -np.interp(grid, time, record[volts]) * np.interp(grid, time, record[amps])
+    return float(np.mean(0.5 * (total[1:] + total[:-1])))
+
+
+def phase_timing(time, record, threshold, start, stop):
+    """Worst non-overlap of p1 and p2, and the shortest latch window lclk rise to next p1 rise."""
+    def edges(name, rising):
+        find = lin.rising_edges if rising else lin.falling_edges
+        found = find(time, record[name], threshold)
+        return found[(found > start) & (found < stop)]
+
+    p1_rise, p1_fall = edges("v(xdut.p1)", True), edges("v(xdut.p1)", False)
+    p2_rise, p2_fall = edges("v(xdut.p2)", True), edges("v(xdut.p2)", False)
+    lclk_rise = edges("v(xdut.lclk)", True)
+    gaps, windows = [], []
+    for fall in p1_fall:
+        later = p2_rise[p2_rise > fall]
+        if later.size:
+            gaps.append(later[0] - fall)
+    for fall in p2_fall:
+        later = p1_rise[p1_rise > fall]
+        if later.size:
+            gaps.append(later[0] - fall)
+    for rise in lclk_rise:
+        later = p1_rise[p1_rise > rise]
+        if later.size:
+            windows.append(later[0] - rise)
+    if not gaps or not windows:
+        raise lin.RecordError("no complete phase cycle in the record")
+    return min(gaps), min(windows)
+
+
+def figures(record):
+    time = record["time"]
+    threshold = 0.5 * float(np.median(record["v(dvdd)"]))
+
+    release = lin.rising_edges(time, record["v(rst_n)"], threshold)
+    clk_rise = lin.rising_edges(time, record["v(clk)"], threshold)
+    instants = lin.falling_edges(time, record["v(xdut.p1e)"], threshold)
+    if release.size != 1:
+        raise lin.RecordError(f"expected one rst_n release, found {release.size}")
+    if clk_rise.size < 2:
+        raise lin.RecordError("fewer than two clk edges")
+    period = float(np.median(np.diff(clk_rise)))
+
+    # codes count from the first that follows a real decision after reset
+    reads = clk_rise[clk_rise > release[0] + SETTLE_PERIODS * period]
+    if reads.size < SAMPLES:
+        raise lin.RecordError(f"record holds {reads.size} code reads, the ramp needs {SAMPLES}")
+    reads = reads[:SAMPLES]
+    bits = [lin.sample(time, record[f"v(code{k})"], reads) for k in range(lin.BITS)]
+    codes = lin.codes_from_bits(bits, threshold)
+
+    # input at the sampling instant that each code belongs to
+    sampled_at = []
+    for read in reads:
+        before = instants[instants < read - (LATENCY_PERIODS - 0.5) * period]
+        if before.size == 0:
+            raise lin.RecordError(f"no sampling instant before the read at {read:.4g} s")
+        sampled_at.append(before[-1])
+    inputs = lin.sample(time, record["v(vin)"], np.array(sampled_at))
+
+    dnl = lin.histogram_dnl(codes)
+    present = lin.codes_present(codes)
+    result = {
+        "dnl_max_lsb": lin.worst(dnl),
+        "codes_present": present,
+        "code_reversals": lin.reversals(codes),
+        "power_mw": 1e3 * average_power(time, record, reads[0], reads[-1]),
+    }
+    if present == 2**lin.BITS:
+        result["inl_max_lsb"] = lin.worst(lin.endpoint_inl(lin.transition_levels(codes, inputs)))
+    nonoverlap, window = phase_timing(time, record, threshold, reads[0], reads[-1])
+    result["nonoverlap_ps"] = 1e12 * nonoverlap
+    result["latch_window_ns"] = 1e9 * window
+    return result, codes, inputs
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        record = lin.read_record(folder / "ramp.dat", ["time"] + SIGNALS)
+        result, codes, inputs = figures(record)
+    except lin.RecordError as error:
+        sys.exit(f"ramp record: {error}")
+    np.savetxt(folder / "codes.txt", np.column_stack([inputs, codes]), fmt=["%.6f", "%d"],
+               header="vin_at_sampling_instant code")
+    print("codes: " + " ".join(str(code) for code in codes))
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
