@@ -1,5 +1,5 @@
 Lofaz whole-circuit ramp
-.include $ROOT/cir/lofaz_slice.spice
+
 .include $ROOT/cir/lofaz_adc.spice
 .param fsample = 250e6
 .param period = {1/fsample}
@@ -41,6 +41,9 @@ ccode1 code1 0 10f
 ccode2 code2 0 10f
 ccode3 code3 0 10f
 
+* Looser tolerances than the slice benches keep the run near 10 CPU minutes. The codes
+* need 15 mV, not the 0.25 mV resolution of the offset search.
+.option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 trtol=10 klu
 .tran 100p {tstop}
 .control
 set noaskquit

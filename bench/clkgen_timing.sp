@@ -1,7 +1,7 @@
 Clock generator timing and power
 .param fsample=250e6
 .param period={1/fsample}
-.option method=gear reltol=1e-4 vntol=1e-5
+.option vntol=1e-5
 
 * SUPPLIES
 * The clk buffer has its own supply so that clkgen_power_mw holds the clock generator and its loads alone.
@@ -16,14 +16,15 @@ xsource clk clk_source source_supply 0 sg13g2_buf_4
 xdut clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd 0 lofaz_clkgen
 
 * LOADS
-cp1 p1 0 300f
-cp1b p1b 0 600f
-cp2 p2 0 300f
-cp2b p2b 0 600f
-cp1e p1e 0 100f
-cp1eb p1eb 0 150f
-clclk lclk 0 200f
-ceclk eclk 0 60f
+* switch gates and dummies of 15 slices (about 1.5 fF/um) with 90 fF of line
+cp1 p1 0 810f
+cp1b p1b 0 990f
+cp2 p2 0 810f
+cp2b p2b 0 990f
+cp1e p1e 0 270f
+cp1eb p1eb 0 390f
+clclk lclk 0 180f
+ceclk eclk 0 80f
 
 .tran 5p {7*period}
 

@@ -1,5 +1,5 @@
 Lofaz ladder kick
-.include $ROOT/cir/lofaz_slice.spice
+
 .param period = 4n
 
 * SUPPLIES, BIAS, REFERENCE
@@ -69,7 +69,6 @@ ct14 t14 0 20f
 xslice15 vin ref15 p1 p1b p1e p1eb p2 p2b lclk nbias t15 avdd 0 lofaz_slice
 ct15 t15 0 20f
 
-.option method=gear reltol=1e-4
 .control
 set noaskquit
 save v(p2) v(avdd) v(ref1) v(ref2) v(ref3) v(ref4) v(ref5) v(ref6) v(ref7) v(ref8) v(ref9) v(ref10) v(ref11) v(ref12) v(ref13) v(ref14) v(ref15)

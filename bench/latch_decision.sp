@@ -28,7 +28,6 @@ xdut inp inn lclk q qb avdd 0 lofaz_latch
 cq q 0 25f
 cqb qb 0 25f
 
-.option method=gear reltol=1e-4
 .control
 save v(lclk) v(q) v(qb) v(inp) v(inn) v(sp) v(sn) i(vlatch)
 tran 2p 13n

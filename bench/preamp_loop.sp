@@ -19,10 +19,10 @@ rin vsrc vin 50
 vref ref 0 0.6
 
 * SLICE FRONT END
-xsi vin xp p1 p1b avdd 0 lofaz_switch wn=4u wp=8u
-xsrp ref xp p2 p2b avdd 0 lofaz_switch wn=4u wp=8u
-xsnp ref xn p1 p1b avdd 0 lofaz_switch wn=4u wp=8u
-xsnn ref xn p2 p2b avdd 0 lofaz_switch wn=4u wp=8u
+xsi vin xp p1 p1b vin avdd 0 lofaz_switch wn=8u wp=16u
+xsrp ref xp p2 p2b ref avdd 0 lofaz_switch wn=8u wp=16u
+xsnp ref xn p1 p1b ref avdd 0 lofaz_switch wn=8u wp=16u
+xsnn ref xn p2 p2b ref avdd 0 lofaz_switch wn=8u wp=16u
 xcp gp xp cap_cmim w=10u l=10u
 xcn gn xn cap_cmim w=10u l=10u
 cbp xp 0 4f
@@ -30,8 +30,8 @@ cbn xn 0 4f
 cwp gp 0 2f
 cwn gn 0 2f
 xpre gp gn dp dn nbias avdd 0 lofaz_preamp
-xfp fp gp p1 p1b avdd 0 lofaz_switch wn=1u wp=6u
-xfn fn gn p1 p1b avdd 0 lofaz_switch wn=1u wp=6u
+xfp fp gp p1 p1b avdd avdd 0 lofaz_switch wn=1u wp=6u
+xfn fn gn p1 p1b avdd avdd 0 lofaz_switch wn=1u wp=6u
 
 * LATCH LOAD IN RESET
 vlclk lclk 0 0

@@ -1,5 +1,5 @@
 Lofaz slice offset by successive approximation
-.include $ROOT/cir/lofaz_slice.spice
+
 * The search moves only the input source, with alter and no reset, so every step
 * tests the same mismatch draw. The last two inputs are applied again at the end
 * and must give the same decisions.
@@ -24,20 +24,19 @@ vclk clk_s 0 PULSE({dvdd} 0 {period/2} 50p 50p {period/2 - 50p} {period})
 rclk clk_s clk 50
 xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd 0 lofaz_clkgen
 * the fourteen other slices on the phase lines
-cp1 p1 0 250f
-cp1b p1b 0 500f
-cp1e p1e 0 80f
-cp1eb p1eb 0 120f
-cp2 p2 0 250f
-cp2b p2b 0 500f
-clclk lclk 0 200f
-celk eclk 0 60f
+cp1 p1 0 760f
+cp1b p1b 0 930f
+cp1e p1e 0 250f
+cp1eb p1eb 0 360f
+cp2 p2 0 760f
+cp2b p2b 0 930f
+clclk lclk 0 170f
+celk eclk 0 80f
 
 * SLICE
 xslice vin ref p1 p1b p1e p1eb p2 p2b lclk nbias t avdd 0 lofaz_slice
 ct t 0 20f
 
-.option method=gear reltol=1e-4
 .control
 set noaskquit
 save v(t) v(lclk) v(avdd) v(xslice.dp) v(xslice.dn)

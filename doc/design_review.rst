@@ -1,0 +1,106 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who worked concrete cases through it
+by reading and arithmetic. A second review of the plan added two cases (C1 and C2). We keep
+each finding here with its failing case, how serious it is, what we did, and the run or test
+that covers it. Figures quoted below are schematic figures and name their bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_hot and ff_hot the preamp gain falls to about 0.7 of its cold value, and the
+       divider alpha = Cp/(Cp + Cin) was left out, so a 10 mV latch refers to 4.5 mV at the
+       slice input and the 5 mV offset row fails for about a third of seeds.
+     - Serious
+     - Latch sized for 6 mV sigma or less. Our first cut measured alpha near 0.5 with a
+       100 fF Cp because the Miller part of Cgd is larger than planned, so Cp and Cn are
+       150 fF. A alpha is still below the budget of 3 (see doc/failures.md).
+     - ``offset_sigma`` at ss_cold and ss_hot; ``a_alpha`` printed by ``slice_offset`` and
+       ``slice_decision``
+   * - R2
+     - The first eclk capture holds the SR latches' power-up state, so a non-zero first
+       word followed by code 0 makes a code reversal at every corner.
+     - Serious
+     - Encoder registers reset asynchronously and released by a two-flop synchroniser on
+       eclk. The ramp holds rst_n low for 2.75 periods and counts codes from the fourth clk
+       edge after release.
+     - ``code_reversals`` at every corner; reset and release cases of ``encoder_check``
+   * - R3
+     - With 100 ohm segments the p2 kick leaves the tap next to vin 2 to 8 mV off when lclk
+       fires.
+     - Serious
+     - 25 ohm segments and a 2 ohm reference source. Our first runs show that the taps
+       recover at the pace of the reference switches, not of the ladder (see
+       doc/failures.md). Cn sits on the same tap through an identical switch, so the tap
+       error is common mode to the slice.
+     - ``ladder_kick`` (own row ``ladder_tap_error``), ``dnl_typical``
+   * - R4
+     - The latch input is valid only from lclk rising to the next p1 rising, 1.4 ns at tt
+       and about 1.1 ns at ss_cold, not 1.9 ns.
+     - Serious
+     - Latch budgeted at 0.8 ns at the slowest corner. The model is to take each corner's
+       window.
+     - ``decision_time``, own rows ``latch_decision_budget`` and ``ramp_latch_window``,
+       ``codes_present_350``
+   * - R5
+     - The auto-zero loop's poles come from one coupled network, so a small feedback switch
+       buys no margin and at 20 kohm leaves about 8 % of the reset kick at the sampling
+       instant.
+     - Serious
+     - Feedback switch of 3 kohm or less at the ss_cold common mode (1.8 kohm at 0.72 V by
+       ``design/switch_sweep.py``). The loop is broken with Tian's double injection at the
+       drain side of the switch, so Cin stays in the loop.
+     - ``preamp_phase_margin`` at every corner
+   * - W1
+     - Clock power of 0.6 mW allows only 1.67 pF switched at 250 MHz.
+     - Minor
+     - Budget raised to 1.0 mW. The generator alone takes 1.2 mW on its bench loads at tt.
+     - ``power``; ``clkgen_timing`` prints ``clkgen_power_mw``
+   * - W2
+     - Track bandwidth is about 0.7 GHz, not higher, because the top plate is held through
+       about 1 kohm.
+     - Minor
+     - Carried by the model, which is not built yet.
+     - ``model_agreement`` (pending)
+   * - W3
+     - kT/C comes from both Cp and Cn, about 0.34 mV at the slice input.
+     - Minor
+     - The model is to take both capacitors and alpha from the netlist.
+     - Model (pending)
+   * - W4
+     - t = 111111001100000 survives the majority and counts 8, where the consistent codes
+       are 6 and 10.
+     - Minor
+     - Claim corrected. The reference model of the bench is exactly ones(majority(t)).
+     - ``encoder_check`` applies this vector in both bit orders
+   * - W5
+     - With 7.5 samples a code, an ideal quantizer reads up to 0.07 LSB of DNL.
+     - Minor
+     - The pytest case that must return zero uses 8 samples a code. The ramp resolves DNL
+       to one count, about 0.13 LSB.
+     - ``tests/test_linearity.py``
+   * - C1
+     - An offset search with alterparam and reset may draw new mismatch at every step. A
+       6 mV slice then reads about 4 mV and passes the 5 mV row.
+     - Serious
+     - ``slice_offset`` moves only the input source with ``alter`` and no reset, so the
+       netlist and its mismatch draw are never expanded again. It applies the last two
+       inputs of the search again and counts differing decisions.
+     - Own row ``offset_search_repeat`` at ss_cold and ss_hot, 30 samples
+   * - C2
+     - No run shows recovery from a large input change at the slow corners. A slice that
+       keeps 5 % of the previous difference shifts its threshold by 0.7 LSB on a
+       near-Nyquist input, and adc_ramp cannot see it.
+     - Serious
+     - ``slice_recovery`` finds the thresholds of the second and fourteenth taps after
+       three samples at the far end of the range, against the same slices held still, at
+       every corner with the generator's timing.
+     - Own row ``recovery_shift``; the model's memory term is pending

@@ -1,0 +1,15 @@
+# Operating point of the slice with its clock generator at ss_cold
+
+## What we saw
+
+At ss_cold the operating point of a slice bench with the clock generator failed. gmin and
+source stepping failed and the transient operating point stopped with 'timestep too
+small' at node ibias. The same bench found its operating point at tt and ss_hot, and the
+slice with fixed phase levels found it at ss_cold.
+
+## Fix
+
+Every run takes the ngspice option `rshunt=1e12` (in `signoff/lofaz.toml`), which hangs
+1 Tohm from every node to ground, so that every node has a DC path while the operating
+point is solved. We did not find which node needed it. At 150 fF that is a time constant of 0.15 s, far longer than any
+run, and well below the junction leakage of the switches.

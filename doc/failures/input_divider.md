@@ -1,0 +1,23 @@
+# Gain from the slice input to the latch below budget
+
+## What we saw
+
+`slice_offset` at tt (schematic) read A alpha = 1.94 with Cp = Cn = 100 fF, where the
+budget is 3 at the lowest-gain corner. The preamp's own loop gain was 3.8 to 5.5 over the
+corners (`preamp_loop`), so the shortfall is in the divider alpha, about 0.5.
+
+## Cause
+
+The preamp input is larger than planned. The W20/L0.2 pair has about 35 fF of Cgs, and its
+Cgd is multiplied by the gain in p2, which adds about 35 fF more. With the feedback
+switch, its dummy and wiring, Cin is close to 100 fF.
+
+## Fix so far
+
+Cp and Cn are now 150 fF (10 x 10 um), which gives alpha near 0.6 and A alpha of 2.2 at tt
+and 1.85 at ss_hot (`slice_offset`, schematic). That is still below the budget of 3. The
+offset row holds so far because the latch offset is about 6 mV and the other terms are
+small, but the margin to 5 mV is thinner than the plan's.
+
+Next steps, not yet tried: a smaller pair at shorter length with the same current, which
+trades gain for Cin, or a cascode that removes the Miller part where the headroom allows.
