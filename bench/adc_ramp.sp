@@ -5,7 +5,7 @@ Lofaz whole-circuit ramp
 .param period = {1/fsample}
 .param tclk = 1n
 .param lsb = 0.03125
-.param first = 6
+.param first = 4
 .param count = 128
 .param tfirst = {tclk + first*period + period/2}
 .param slope = {17*lsb/(count*period)}
@@ -41,14 +41,15 @@ ccode1 code1 0 10f
 ccode2 code2 0 10f
 ccode3 code3 0 10f
 
-* Looser tolerances than the slice benches keep the run near 10 CPU minutes. The codes
-* need 15 mV, not the 0.25 mV resolution of the offset search.
-.option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 trtol=10 klu
+* A looser reltol than the slice benches, and KLU, cut the run time by about three. The
+* codes need 15 mV, not the 0.25 mV resolution of the offset search.
+.option reltol=1e-3 klu
 .tran 100p {tstop}
 .control
 set noaskquit
 save time v(clk) v(rst_n) v(vin) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.lclk) v(code0) v(code1) v(code2) v(code3) v(avdd) v(dvdd) v(vrp_s) v(vrn_s) i(vavdd) i(vdvdd) i(vrefp) i(vrefn)
 run
+rusage
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.dat v(clk) v(rst_n) v(vin) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.lclk) v(code0) v(code1) v(code2) v(code3) v(avdd) v(dvdd) v(vrp_s) v(vrn_s) i(vavdd) i(vdvdd) i(vrefp) i(vrefn)

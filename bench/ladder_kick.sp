@@ -71,79 +71,83 @@ ct15 t15 0 20f
 
 .control
 set noaskquit
-save v(p2) v(avdd) v(ref1) v(ref2) v(ref3) v(ref4) v(ref5) v(ref6) v(ref7) v(ref8) v(ref9) v(ref10) v(ref11) v(ref12) v(ref13) v(ref14) v(ref15)
+save v(p2) v(avdd) v(vrp) v(vrn) v(ref1) v(ref2) v(ref3) v(ref4) v(ref5) v(ref6) v(ref7) v(ref8) v(ref9) v(ref10) v(ref11) v(ref12) v(ref13) v(ref14) v(ref15)
 tran 10p 21n
 meas tran supply find v(avdd) at=1n
 let half = supply/2
 let worst = 0
 let kick = 0
-let before = 0
 let after = 0
+let top = 0
+let bottom = 0
+let ideal = 0
 
+* Each tap is compared with its share of the ladder's end voltages at the same moment.
 * p2 of the second sample (input at 0.35 V) and of the fifth (0.85 V)
 foreach edge 2 5
   meas tran p2_at when v(p2)=$&half rise=$edge
-  let early = p2_at - 20e-12
   let late = p2_at + 0.5e-9
-  meas tran before find v(ref1) at=$&early
+  meas tran top find v(vrp) at=$&late
+  meas tran bottom find v(vrn) at=$&late
   meas tran after find v(ref1) at=$&late
-  let kick = abs(after - before)
+  let ideal = bottom + 1*(top - bottom)/16
+  let kick = abs(after - ideal)
   let worst = max(worst, kick)
-  meas tran before find v(ref2) at=$&early
   meas tran after find v(ref2) at=$&late
-  let kick = abs(after - before)
+  let ideal = bottom + 2*(top - bottom)/16
+  let kick = abs(after - ideal)
   let worst = max(worst, kick)
-  meas tran before find v(ref3) at=$&early
   meas tran after find v(ref3) at=$&late
-  let kick = abs(after - before)
+  let ideal = bottom + 3*(top - bottom)/16
+  let kick = abs(after - ideal)
   let worst = max(worst, kick)
-  meas tran before find v(ref4) at=$&early
   meas tran after find v(ref4) at=$&late
-  let kick = abs(after - before)
+  let ideal = bottom + 4*(top - bottom)/16
+  let kick = abs(after - ideal)
   let worst = max(worst, kick)
-  meas tran before find v(ref5) at=$&early
   meas tran after find v(ref5) at=$&late
-  let kick = abs(after - before)
+  let ideal = bottom + 5*(top - bottom)/16
+  let kick = abs(after - ideal)
   let worst = max(worst, kick)
-  meas tran before find v(ref6) at=$&early
   meas tran after find v(ref6) at=$&late
-  let kick = abs(after - before)
+  let ideal = bottom + 6*(top - bottom)/16
+  let kick = abs(after - ideal)
   let worst = max(worst, kick)
-  meas tran before find v(ref7) at=$&early
   meas tran after find v(ref7) at=$&late
-  let kick = abs(after - before)
+  let ideal = bottom + 7*(top - bottom)/16
+  let kick = abs(after - ideal)
   let worst = max(worst, kick)
-  meas tran before find v(ref8) at=$&early
   meas tran after find v(ref8) at=$&late
-  let kick = abs(after - before)
+  let ideal = bottom + 8*(top - bottom)/16
+  let kick = abs(after - ideal)
   let worst = max(worst, kick)
-  meas tran before find v(ref9) at=$&early
   meas tran after find v(ref9) at=$&late
-  let kick = abs(after - before)
+  let ideal = bottom + 9*(top - bottom)/16
+  let kick = abs(after - ideal)
   let worst = max(worst, kick)
-  meas tran before find v(ref10) at=$&early
   meas tran after find v(ref10) at=$&late
-  let kick = abs(after - before)
+  let ideal = bottom + 10*(top - bottom)/16
+  let kick = abs(after - ideal)
   let worst = max(worst, kick)
-  meas tran before find v(ref11) at=$&early
   meas tran after find v(ref11) at=$&late
-  let kick = abs(after - before)
+  let ideal = bottom + 11*(top - bottom)/16
+  let kick = abs(after - ideal)
   let worst = max(worst, kick)
-  meas tran before find v(ref12) at=$&early
   meas tran after find v(ref12) at=$&late
-  let kick = abs(after - before)
+  let ideal = bottom + 12*(top - bottom)/16
+  let kick = abs(after - ideal)
   let worst = max(worst, kick)
-  meas tran before find v(ref13) at=$&early
   meas tran after find v(ref13) at=$&late
-  let kick = abs(after - before)
+  let ideal = bottom + 13*(top - bottom)/16
+  let kick = abs(after - ideal)
   let worst = max(worst, kick)
-  meas tran before find v(ref14) at=$&early
   meas tran after find v(ref14) at=$&late
-  let kick = abs(after - before)
+  let ideal = bottom + 14*(top - bottom)/16
+  let kick = abs(after - ideal)
   let worst = max(worst, kick)
-  meas tran before find v(ref15) at=$&early
   meas tran after find v(ref15) at=$&late
-  let kick = abs(after - before)
+  let ideal = bottom + 15*(top - bottom)/16
+  let kick = abs(after - ideal)
   let worst = max(worst, kick)
 end
 let worst_mv = 1000*worst

@@ -34,10 +34,11 @@ xfp fp gp p1 p1b avdd avdd 0 lofaz_switch wn=1u wp=6u
 xfn fn gn p1 p1b avdd avdd 0 lofaz_switch wn=1u wp=6u
 
 * LATCH LOAD IN RESET
-vlclk lclk 0 0
+* lclk is low for the loop analysis, then one latch cycle gives the reset kick
+vlclk lclk 0 PULSE(0 {vdd} 1n 50p 50p 1n 20n)
 xlatch dp dn lclk q qb avdd 0 lofaz_latch
 cq q 0 20f
-cqb qb 0 20f
+cqb qb 0 22f                                  ; slight imbalance, so the latch decides
 cwdp dp 0 3f
 cwdn dn 0 3f
 
@@ -98,5 +99,19 @@ let fcg = fc/1e9
 echo "loop_gain = $&g0"
 echo "crossover_ghz = $&fcg"
 echo "phase_margin_deg = $&pm"
+
+* RESET KICK
+* lclk falls at 2.1 ns. The sampling instant comes 1.35 ns later at 250 MS/s.
+tran 10p 6n
+meas tran g_kick find v(gp) at=2.2n
+meas tran n_kick find v(gn) at=2.2n
+meas tran g_sample find v(gp) at=3.45n
+meas tran n_sample find v(gn) at=3.45n
+meas tran g_final find v(gp) at=5.9n
+meas tran n_final find v(gn) at=5.9n
+let kick = 1000*abs((g_kick - n_kick) - (g_final - n_final))
+let left = 1000*abs((g_sample - n_sample) - (g_final - n_final))
+echo "kick_mv = $&kick"
+echo "kick_left_mv = $&left"
 .endc
 .end

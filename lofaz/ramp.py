@@ -9,8 +9,10 @@ import numpy as np
 from lofaz import linearity as lin
 
 # Code register output is valid from one eclk edge to the next, and eclk is clk
-# inverted, so every code is read at a rising clk edge.
-LATENCY_PERIODS = 3      # sampling instant to the clk edge where its code is read
+# inverted, so every code is read at a rising clk edge. A sample taken just after a
+# falling clk edge is captured one period later, counted and registered one more period
+# later, and read half a period after that.
+SAMPLE_TO_READ_PERIODS = 2.5
 SETTLE_PERIODS = 4       # synchroniser release and pipeline fill after rst_n rises
 SAMPLES = 128
 
@@ -61,10 +63,9 @@ def phase_timing(time, record, threshold, start, stop):
     return min(gaps), min(windows)
 
 
-def figures(record):
+def paired_codes(record, threshold):
+    """Codes read after reset, each with the input at its own sampling instant."""
     time = record["time"]
-    threshold = 0.5 * float(np.median(record["v(dvdd)"]))
-
     release = lin.rising_edges(time, record["v(rst_n)"], threshold)
     clk_rise = lin.rising_edges(time, record["v(clk)"], threshold)
     instants = lin.falling_edges(time, record["v(xdut.p1e)"], threshold)
@@ -82,14 +83,21 @@ def figures(record):
     bits = [lin.sample(time, record[f"v(code{k})"], reads) for k in range(lin.BITS)]
     codes = lin.codes_from_bits(bits, threshold)
 
-    # input at the sampling instant that each code belongs to
     sampled_at = []
     for read in reads:
-        before = instants[instants < read - (LATENCY_PERIODS - 0.5) * period]
+        # p1e falls a little after the clk edge, so look back two periods and take the last
+        before = instants[instants < read - (SAMPLE_TO_READ_PERIODS - 0.5) * period]
         if before.size == 0:
             raise lin.RecordError(f"no sampling instant before the read at {read:.4g} s")
         sampled_at.append(before[-1])
     inputs = lin.sample(time, record["v(vin)"], np.array(sampled_at))
+    return codes, inputs, reads
+
+
+def figures(record):
+    time = record["time"]
+    threshold = 0.5 * float(np.median(record["v(dvdd)"]))
+    codes, inputs, reads = paired_codes(record, threshold)
 
     dnl = lin.histogram_dnl(codes)
     present = lin.codes_present(codes)

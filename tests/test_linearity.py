@@ -163,3 +163,57 @@ def test_phase_timing_reads_gaps_and_window():
     gap, window = ramp.phase_timing(time, record, 0.6, 0.5 * period, 4.5 * period)
     assert gap == pytest.approx(0.15e-9, abs=2e-12)
     assert window == pytest.approx(1.4e-9, abs=2e-12)
+
+
+# WHOLE RECORD
+
+def synthetic_record(period=4e-9, periods=150):
+    """A record with the macro's timing and an ideal quantizer behind it."""
+    step = 20e-12
+    time = np.arange(0, periods * period, step)
+    phase = np.mod(time, period)
+    vin = 0.30 + 0.6 * time / time[-1]
+    clk = np.where(phase < period / 2, 1.2, 0.0)
+    p1e = np.where((phase > 0.3e-9) & (phase < period / 2 + 0.1e-9), 1.2, 0.0)
+    rst_n = np.where(time > 2.75 * period, 1.2, 0.0)
+
+    # sample n is taken at n T + T/2 + 0.1 ns and its code shows from (n + 2.5) T + 0.2 ns
+    code = np.zeros_like(time, dtype=int)
+    for n in range(periods - 3):
+        instant = n * period + period / 2 + 0.1e-9
+        value = int(np.clip(np.floor((np.interp(instant, time, vin) - 0.35) / LSB) + 1, 0, 15))
+        start = (n + 2.5) * period + 0.2e-9
+        code[time >= start] = value
+    record = {"time": time, "v(clk)": clk, "v(rst_n)": rst_n, "v(vin)": vin,
+              "v(xdut.p1e)": p1e, "v(dvdd)": np.full_like(time, 1.2)}
+    for k in range(4):
+        record[f"v(code{k})"] = np.where((code >> k) & 1, 1.2, 0.0)
+    return record, period
+
+
+def test_each_code_is_paired_with_its_own_sample():
+    record, period = synthetic_record()
+    codes, inputs, reads = ramp.paired_codes(record, 0.6)
+    assert len(codes) == ramp.SAMPLES
+
+    # the first read follows the release by four periods, and its sample by 2.5
+    release = lin.rising_edges(record["time"], record["v(rst_n)"], 0.6)[0]
+    assert reads[0] == pytest.approx(release + 4.25 * period, abs=30e-12)
+    expected = np.interp(reads[0] - 2.5 * period + 0.1e-9, record["time"], record["v(vin)"])
+    assert inputs[0] == pytest.approx(expected, abs=1e-5)
+
+    truth = np.clip(np.floor((inputs - 0.35) / LSB) + 1, 0, 15).astype(int)
+    assert np.array_equal(codes, truth)
+
+
+def test_record_without_release_fails():
+    record, _ = synthetic_record()
+    record["v(rst_n)"] = np.zeros_like(record["time"])
+    with pytest.raises(lin.RecordError, match="release"):
+        ramp.paired_codes(record, 0.6)
+
+
+def test_short_record_fails():
+    record, _ = synthetic_record(periods=100)
+    with pytest.raises(lin.RecordError, match="code reads"):
+        ramp.paired_codes(record, 0.6)
