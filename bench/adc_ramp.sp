@@ -21,6 +21,8 @@ vrefn vrn_s 0 0.35
 rrn vrn_s vrn 2
 crn vrn 0 50p
 ibias avdd ibias 20u
+* a starting guess for the bias diode at the slow cold corner
+.nodeset v(ibias)=0.5
 
 * INPUT RAMP
 * 17 LSB over the 128 counted samples, centred on the full scale, through 50 ohm

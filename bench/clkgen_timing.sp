@@ -6,7 +6,7 @@ Clock generator timing and power
 * SUPPLIES
 * The clk buffer has its own supply so that clkgen_power_mw holds the clock generator and its loads alone.
 vdvdd dvdd 0 {dvdd}
-vsource source_supply 0 {dvdd}
+vsource source_supply 0 {vdd}
 
 * CLOCK
 vclk clk_source 0 pulse(0 {dvdd} {period/4} 50p 50p {period/2-50p} {period})

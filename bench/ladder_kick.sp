@@ -7,6 +7,8 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 ibias avdd ibias 20u
 xbias ibias nbias 0 lofaz_bias
+* a starting guess for the diode, without which a few mismatch samples at ss_cold find no operating point
+.nodeset v(ibias)=0.5 v(nbias)=0.5
 vrefp vrp_s 0 0.85
 rrp vrp_s vrp 2
 crp vrp 0 50p

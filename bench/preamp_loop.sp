@@ -6,6 +6,8 @@ Lofaz preamp auto-zero loop
 vavdd avdd 0 {vdd}
 ibias avdd ibias 20u
 xbias ibias nbias 0 lofaz_bias
+* a starting guess for the diode, without which a few mismatch samples at ss_cold find no operating point
+.nodeset v(ibias)=0.5 v(nbias)=0.5
 
 * PHASE 1 LEVELS
 vp1 p1 0 {vdd}

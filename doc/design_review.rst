@@ -22,7 +22,7 @@ that covers it. Figures quoted below are schematic figures and name their bench.
      - Serious
      - Latch sized for 6 mV sigma or less. Our first cut measured alpha near 0.5 with a
        100 fF Cp because the Miller part of Cgd is larger than planned, so Cp and Cn are
-       150 fF. A alpha is still below the budget of 3 (see doc/failures.md).
+       150 fF. A alpha is still below the budget of 3 (``doc/failures/input_divider.md``).
      - ``offset_sigma`` at ss_cold and ss_hot; ``a_alpha`` printed by ``slice_offset`` and
        ``slice_decision``
    * - R2
@@ -38,8 +38,8 @@ that covers it. Figures quoted below are schematic figures and name their bench.
        fires.
      - Serious
      - 25 ohm segments and a 2 ohm reference source. Our first runs show that the taps
-       recover at the pace of the reference switches, not of the ladder (see
-       doc/failures.md). Cn sits on the same tap through an identical switch, so the tap
+       recover at the pace of the reference switches, not of the ladder
+       (``doc/failures/ladder_recovery.md``). Cn sits on the same tap through an identical switch, so the tap
        error is common mode to the slice.
      - ``ladder_kick`` (own row ``ladder_tap_error``), ``dnl_typical``
    * - R4
@@ -90,17 +90,23 @@ that covers it. Figures quoted below are schematic figures and name their bench.
    * - C1
      - An offset search with alterparam and reset may draw new mismatch at every step. A
        6 mV slice then reads about 4 mV and passes the 5 mV row.
-     - Serious
-     - ``slice_offset`` moves only the input source with ``alter`` and no reset, so the
-       netlist and its mismatch draw are never expanded again. It applies the last two
-       inputs of the search again and counts differing decisions.
+     - Did not hold here
+     - A copy of ``slice_offset`` that steps the input with alterparam and reset, run at
+       ss_hot with six mismatch samples (schematic), gave the same offset in each sample as
+       the search with ``alter`` and no repeat failure, because the sign-off run keeps its
+       seed across reset. The bench still moves only the input source with ``alter`` and no
+       reset, and it applies the last two inputs of the search again and counts decisions
+       that differ.
      - Own row ``offset_search_repeat`` at ss_cold and ss_hot, 30 samples
    * - C2
      - No run shows recovery from a large input change at the slow corners. A slice that
        keeps 5 % of the previous difference shifts its threshold by 0.7 LSB on a
        near-Nyquist input, and adc_ramp cannot see it.
-     - Serious
-     - ``slice_recovery`` finds the thresholds of the second and fourteenth taps after
-       three samples at the far end of the range, against the same slices held still, at
-       every corner with the generator's timing.
-     - Own row ``recovery_shift``; the model's memory term is pending
+     - Serious, held
+     - ``slice_recovery`` finds the thresholds of the second, seventh and fourteenth taps
+       after three samples at the far end of the range, against the same slices held
+       still, at every corner with the generator's timing. The shift is 0.5 mV at tt,
+       8.75 mV at ss_hot and 32 mV or more at ss_cold (schematic). Three attempts are in
+       ``doc/attempts/recovery_shift.md``. The row is unmet and listed, and the model's
+       memory term waits for the model.
+     - Own row ``recovery_shift`` (pending)

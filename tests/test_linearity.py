@@ -97,32 +97,18 @@ def test_bit_between_rails_fails():
 
 # RECORD
 
-def test_truncated_record_fails(tmp_path):
+@pytest.mark.parametrize("text, names, message", [
+    ("time v(clk)\n0 0\n", ["time", "v(clk)"], "truncated"),
+    ("time v(clk)\n0 0\n1e-9 1.2\n2e-9\n", ["time", "v(clk)"], "fields"),
+    ("time v(clk)\n0 0\n1e-9 1.2x\n2e-9 0\n", ["time", "v(clk)"], "not a number"),
+    ("time v(clk)\n0 0\n1e-9 1.2\n2e-9 0\n", ["time", "v(rst_n)"], "no column"),
+    ("time v(clk)\n0 0\n1e-9 1.2\n1e-9 0\n", ["time", "v(clk)"], "time does not rise"),
+], ids=["truncated", "cut line", "garbled value", "missing column", "repeated time"])
+def test_bad_record_fails(tmp_path, text, names, message):
     path = tmp_path / "ramp.dat"
-    path.write_text("time v(clk)\n0 0\n")
-    with pytest.raises(lin.RecordError, match="truncated"):
-        lin.read_record(path, ["time", "v(clk)"])
-
-
-def test_cut_line_fails(tmp_path):
-    path = tmp_path / "ramp.dat"
-    path.write_text("time v(clk)\n0 0\n1e-9 1.2\n2e-9\n")
-    with pytest.raises(lin.RecordError, match="fields"):
-        lin.read_record(path, ["time", "v(clk)"])
-
-
-def test_garbled_value_fails(tmp_path):
-    path = tmp_path / "ramp.dat"
-    path.write_text("time v(clk)\n0 0\n1e-9 1.2x\n2e-9 0\n")
-    with pytest.raises(lin.RecordError, match="not a number"):
-        lin.read_record(path, ["time", "v(clk)"])
-
-
-def test_missing_column_fails(tmp_path):
-    path = tmp_path / "ramp.dat"
-    path.write_text("time v(clk)\n0 0\n1e-9 1.2\n2e-9 0\n")
-    with pytest.raises(lin.RecordError, match="no column"):
-        lin.read_record(path, ["time", "v(rst_n)"])
+    path.write_text(text)
+    with pytest.raises(lin.RecordError, match=message):
+        lin.read_record(path, names)
 
 
 def test_missing_record_fails(tmp_path):

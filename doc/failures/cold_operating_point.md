@@ -13,3 +13,8 @@ Every run takes the ngspice option `rshunt=1e12` (in `signoff/lofaz.toml`), whic
 1 Tohm from every node to ground, so that every node has a DC path while the operating
 point is solved. We did not find which node needed it. At 150 fF that is a time constant of 0.15 s, far longer than any
 run, and well below the junction leakage of the switches.
+
+In the first whole sign-off run, three of the 60 mismatch samples of `slice_offset` at
+ss_cold still found no operating point, with the trouble at the bias diode. The benches
+now give the diode and nbias a starting guess of 0.5 V with `.nodeset`, which the solver
+uses only to start its iterations. Sample 7 at ss_cold then ran and read -1.875 mV.
