@@ -13,6 +13,8 @@ ibias avdd ibias 20u
 xbias ibias nbias 0 lofaz_bias
 * a starting guess for the diode, without which a few mismatch samples at ss_cold find no operating point
 .nodeset v(ibias)=0.5 v(nbias)=0.5
+* Newton from the guess alone still failed for one sample, so the solver goes straight to gmin stepping
+.option noopiter
 vtap tap_s 0 {vtap}
 rtap tap_s ref 100                           ; Thevenin resistance of a mid-ladder tap
 

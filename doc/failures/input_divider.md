@@ -14,10 +14,12 @@ switch, its dummy and wiring, Cin is close to 100 fF.
 
 ## Fix so far
 
-Cp and Cn are now 150 fF (10 x 10 um), which gives alpha near 0.6 and A alpha of 2.2 at tt
-and 1.85 at ss_hot (`slice_offset`, schematic). That is still below the budget of 3. The
-offset row holds so far because the latch offset is about 6 mV and the other terms are
-small, but the margin to 5 mV is thinner than the plan's.
+Cp and Cn are now 150 fF (10 x 10 um), which gives alpha near 0.6. With the wider
+bottom-plate switches that followed (doc/failures/switch_weak_spot.md), `slice_offset` reads
+A alpha of 2.18 to 2.36 at ss_cold and 2.41 to 2.48 at ss_hot over 30 mismatch samples
+(schematic). That is still below the budget of 3. The
+offset row holds (2.1 mV of sigma at both slow corners), but the margin to 5 mV rests on
+the latch and the other terms staying small.
 
 Next steps, not yet tried: a smaller pair at shorter length with the same current, which
 trades gain for Cin, or a cascode that removes the Miller part where the headroom allows.
