@@ -18,7 +18,8 @@ vp2b p2b 0 {vdd}
 * INPUT AND TAP
 vin vsrc 0 0.6
 rin vsrc vin 50
-vref ref 0 0.6
+vref ref_s 0 0.6
+rref ref_s ref 100                            ; Thevenin resistance of a mid-ladder tap
 
 * SLICE FRONT END
 xsi vin xp p1 p1b vin avdd 0 lofaz_switch wn=8u wp=16u
