@@ -27,7 +27,46 @@ circuit converts a ramp at tt. Nothing is drawn yet.
 ## Results
 
 Every figure below is from the schematic with estimated wire loads, simulated in ngspice 45
-through `signoff`. RESULTS_TABLE
+by the whole sign-off run (`signoff run signoff/lofaz.toml`) that `.ci/run` made on a clean
+clone of commit eec9c1c on 2026-12-25. None comes from an
+extracted layout, and the error-and-noise model is not built yet.
+
+| Row | Limit | Value | Corner |
+|---|---|---|---|
+| Residual offset sigma (`offset_sigma`), 30 mismatch samples | at most 5 mV | 2.13 mV; 2.12 mV | ss_cold; ss_hot |
+| Latch decision time, 7.8 mV at the slice input (`decision_time`) | at most 1.6 ns | 0.735 ns (worst) | ss_cold |
+| Auto-zero loop phase margin (`preamp_phase_margin`) | at least 60 deg | 96.4 deg (worst) | ff_cold |
+| Max \|DNL\| on the 128-sample ramp (`dnl_typical`) | at most 0.5 LSB | 0.067 LSB | tt |
+| Codes present on the ramp (`codes_present`) | 16 | 16 | every corner |
+| Falling code steps on the ramp (`code_reversals`) | 0 | 0 | every corner |
+| Power (`power`) | at most 8 mW | 5.69 mW | tt |
+| Codes present at 350 MS/s (`codes_present_350`, stretch) | 16 | 16 | tt |
+| Encoder bench failures (`encoder_bench`) | 0 | 0 of 32,788 vectors | Icarus, RTL and gates |
+| Unknown encoder outputs after reset (`encoder_reset`) | 0 | 0 | Icarus, RTL and gates |
+| Model yield, model SNDR, agreement, encoder slack and routing | | not built yet | |
+
+The project's own rows:
+
+| Row | Limit | Value | Corner |
+|---|---|---|---|
+| Repeated inputs of the offset search that decide differently | 0 | 0 in 60 samples | ss_cold, ss_hot |
+| Threshold shift after a full-scale step (`slice_recovery`) | at most 3.1 mV | 0.25 to 0.5 mV; 8.75 mV; 32 mV or more | tt and ff; ss_hot; ss_cold (unmet) |
+| Tap error 0.5 ns after p2 (`ladder_kick`) | at most 1 mV | 17.5 to 28.5 mV | every corner (unmet) |
+| Latch alone, 23 mV through 3.5 kohm | at most 0.8 ns | 0.765 ns | ss_cold |
+| p1 and p2 non-overlap | at least 100 ps | 187 ps | ff_cold |
+| p1e falling ahead of p1 | 50 to 150 ps | 52.9 to 122 ps | ff_cold to ss_cold |
+| Latch window in the whole circuit | at least 0.8 ns | 1.05 ns | ss_hot |
+
+Other figures of the same run: INL of 0.09 to 0.18 LSB over the corners on the ramp, DNL of
+at most 0.10 LSB at every corner, A alpha of 2.2 to 2.5 in `slice_offset` at the slow
+corners (the plan asked for 3), and 2.0 mW of the 5.69 mW in the clock generator and its
+phase lines at tt. In `slice_decision` at ss_cold, where each small input follows a large
+one of the other sign, A alpha reads only 1.19 because the slice keeps part of the previous
+sample (see `doc/attempts/recovery_shift.md`).
+
+A ramp run at tt took 1128 s of ngspice analysis time in that run, with eight runs sharing
+the machine, which is above the 10 CPU minutes asked. The encoder's 1262 transistors are
+about half of it.
 
 ## Ports
 
@@ -42,9 +81,12 @@ through `signoff`. RESULTS_TABLE
 | avdd, dvdd | supply | 1.08 to 1.32 V |
 | vss | ground | the one ground |
 
-rst_n must be held low for at least two clk periods after clk starts. The first code to
-use is the fourth after rst_n rises, because the first capture after clk starts holds the
-power-up state of the latches.
+rst_n must be held low for at least two clk periods after clk starts and released a
+quarter period away from a falling clk edge. The first capture after clk starts holds the
+power-up state of the latches, so the first code to use is the one at the fifth rising clk
+edge after rst_n rises. The synchroniser holds the registers for two eclk edges and the
+pipeline takes two more. Each code belongs to the sample taken 2.5 periods before it is
+read.
 
 ## Blocks
 
