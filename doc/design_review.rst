@@ -58,11 +58,13 @@ that covers it. Figures quoted below are schematic figures and name their bench.
      - Feedback switch of 3 kohm or less at the ss_cold common mode (1.8 kohm at 0.72 V by
        ``design/switch_sweep.py``). The loop is broken with Tian's double injection at the
        drain side of the switch, so Cin stays in the loop.
-     - ``preamp_phase_margin`` at every corner
+     - ``preamp_phase_margin`` at every corner; ``preamp_loop`` also prints the part of the
+       latch's reset kick left at the sampling instant (``kick_left_mv``)
    * - W1
      - Clock power of 0.6 mW allows only 1.67 pF switched at 250 MHz.
      - Minor
-     - Budget raised to 1.0 mW. The generator alone takes 1.2 mW on its bench loads at tt.
+     - Budget raised to 1.0 mW. With the wider bottom-plate switches the generator and its
+       phase lines take 2.0 mW at tt (``clkgen_timing``), and the macro 5.69 mW in all.
      - ``power``; ``clkgen_timing`` prints ``clkgen_power_mw``
    * - W2
      - Track bandwidth is about 0.7 GHz, not higher, because the top plate is held through

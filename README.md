@@ -28,14 +28,15 @@ circuit converts a ramp at tt. Nothing is drawn yet.
 
 Every figure below is from the schematic with estimated wire loads, simulated in ngspice 45
 by the whole sign-off run (`signoff run signoff/lofaz.toml`) that `.ci/run` made on a clean
-clone of commit eec9c1c on 2026-12-25. None comes from an
+clone of commit b546c1f on 2026-12-25. That run took 23 minutes on 8 cores (149 CPU
+minutes) and ended SIGNOFF OPEN, with every failure listed in `signoff/pending`. None comes from an
 extracted layout, and the error-and-noise model is not built yet.
 
 | Row | Limit | Value | Corner |
 |---|---|---|---|
 | Residual offset sigma (`offset_sigma`), 30 mismatch samples | at most 5 mV | 2.13 mV; 2.12 mV | ss_cold; ss_hot |
 | Latch decision time, 7.8 mV at the slice input (`decision_time`) | at most 1.6 ns | 0.735 ns (worst) | ss_cold |
-| Auto-zero loop phase margin (`preamp_phase_margin`) | at least 60 deg | 96.4 deg (worst) | ff_cold |
+| Auto-zero loop phase margin (`preamp_phase_margin`) | at least 60 deg | 97.3 deg (worst) | ss_cold |
 | Max \|DNL\| on the 128-sample ramp (`dnl_typical`) | at most 0.5 LSB | 0.067 LSB | tt |
 | Codes present on the ramp (`codes_present`) | 16 | 16 | every corner |
 | Falling code steps on the ramp (`code_reversals`) | 0 | 0 | every corner |
@@ -64,7 +65,7 @@ phase lines at tt. In `slice_decision` at ss_cold, where each small input follow
 one of the other sign, A alpha reads only 1.19 because the slice keeps part of the previous
 sample (see `doc/attempts/recovery_shift.md`).
 
-A ramp run at tt took 1128 s of ngspice analysis time in that run, with eight runs sharing
+A ramp run at tt took 1070 s of ngspice analysis time in that run, with eight runs sharing
 the machine, which is above the 10 CPU minutes asked. The encoder's 1262 transistors are
 about half of it.
 
