@@ -1,5 +1,6 @@
 Latch decision time and power, 23 mV through 3.5 kohm, both polarities
-.param overdrive=23m common={vdd-0.25}
+* common mode of the preamp outputs in unity feedback, 0.36 to 0.37 V below avdd (preamp_loop)
+.param overdrive=23m common={vdd-0.36}
 .csparam half={vdd/2}
 .csparam supply={vdd}
 .csparam overdrive={overdrive}

@@ -6,7 +6,7 @@
 xclkn clk_n clk dvdd vss sg13g2_inv_2              $ loaded by four gate inputs, slowed to meet clk_p
 xclkd clk_d clk dvdd vss sg13g2_inv_2              $ light first stage of the clk_p pair
 xclkp clk_p clk_d dvdd vss sg13g2_inv_4            $ fast second stage
-xeclk eclk clk dvdd vss sg13g2_inv_4               $ 60 fF, one inversion so eclk rises at T/2
+xeclk eclk clk dvdd vss sg13g2_inv_4               $ 80 fF, one inversion so eclk rises at T/2
 
 * P1E REQUEST
 * True and complement requests come from a nor and a nand side by side, so that every pair of
@@ -16,9 +16,9 @@ xp1eon2 p1e_on clk_n p2 dvdd vss sg13g2_nor2_2
 xp1eonn p1e_on_n p2b clk_p dvdd vss sg13g2_nand2_2 $ p2b on the pin next to the output, it comes last
 
 * P1 REQUEST
-* One more stage than p1e, and the heavier p1 load, give the 85 ps lead of p1 over p1e at tt.
+* One more stage than p1e, and the heavier p1 load, give the 78 ps lead of p1 over p1e at tt.
 xp1on p1_on p1e_on_n dvdd vss sg13g2_inv_2         $ its size trims the lead
-xp1onn p1_on_n p1e_on dvdd vss sg13g2_inv_4        $ stronger than xp1on, for the 600 fF side
+xp1onn p1_on_n p1e_on dvdd vss sg13g2_inv_4        $ stronger than xp1on, for the heavier p1b side
 
 * P2 REQUEST
 xp2on1 p2_on clk_p p1 dvdd vss sg13g2_nor2_2       $ p1 low is the second non-overlap gap
@@ -28,27 +28,27 @@ xp2onn2 p2_on_n p1b clk_n dvdd vss sg13g2_nand2_2
 
 * P1E DRIVERS
 xp1ea p1e_a p1e_on dvdd vss sg13g2_inv_4
-xp1eo p1e p1e_a dvdd vss sg13g2_inv_8              $ 100 fF, the sampling edge at about 50 ps
+xp1eo p1e p1e_a dvdd vss sg13g2_inv_8              $ 270 fF, the sampling edge
 xp1eba p1eb_a p1e_on_n dvdd vss sg13g2_inv_4
-xp1ebo1 p1eb p1eb_a dvdd vss sg13g2_inv_8          $ 150 fF, 16x in all
+xp1ebo1 p1eb p1eb_a dvdd vss sg13g2_inv_8          $ 390 fF, 16x in all
 xp1ebo2 p1eb p1eb_a dvdd vss sg13g2_inv_8
 
 * P1 DRIVERS
 xp1a p1_a p1_on dvdd vss sg13g2_inv_8
 xp1o1 p1 p1_a dvdd vss sg13g2_inv_16               $ 0.8 pF of switch gates, 32x in all
 xp1o2 p1 p1_a dvdd vss sg13g2_inv_16               $ keeps the p1e lead under 150 ps at ss_cold
-xp1ba p1b_a p1_on_n dvdd vss sg13g2_inv_4          $ fanout 8, slows p1b to meet p1
-xp1bo1 p1b p1b_a dvdd vss sg13g2_inv_16            $ 600 fF, 32x in all
+xp1ba p1b_a p1_on_n dvdd vss sg13g2_inv_4          $ fanout 8, slows p1b towards p1
+xp1bo1 p1b p1b_a dvdd vss sg13g2_inv_16            $ 1 pF, 32x in all
 xp1bo2 p1b p1b_a dvdd vss sg13g2_inv_16
 
 * P2 DRIVERS
 xp2a p2_a p2_on dvdd vss sg13g2_inv_4
-xp2o p2 p2_a dvdd vss sg13g2_inv_16                $ 300 fF
+xp2o p2 p2_a dvdd vss sg13g2_inv_16                $ 0.8 pF
 xp2ba p2b_a p2_on_n dvdd vss sg13g2_inv_8
-xp2bo1 p2b p2b_a dvdd vss sg13g2_inv_16            $ 600 fF, 32x in all
+xp2bo1 p2b p2b_a dvdd vss sg13g2_inv_16            $ 1 pF, 32x in all
 xp2bo2 p2b p2b_a dvdd vss sg13g2_inv_16
 
 * LATCH CLOCK
 xlatchdelay lclk_d p2 dvdd vss sg13g2_dlygate4sd3_1 $ about 0.4 ns of the 0.5 ns preamp settling
-xlclk lclk lclk_d dvdd vss sg13g2_buf_8             $ 200 fF
+xlclk lclk lclk_d dvdd vss sg13g2_buf_8             $ 180 fF
 .ends

@@ -31,6 +31,8 @@ lines += [
     "* lines along the slice column, about 450 um of Metal2 at 0.2 fF/um",
 ]
 lines += [f"cw{net} {net} vss 90f" for net in ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "lclk", "vin", "nbias")]
+lines.append("* taps to the slices, about 50 um each")
+lines += [f"cwref{k} ref{k} vss 10f" for k in range(1, SLICES + 1)]
 lines.append("* thermometer lines to the encoder, about 100 um each")
 lines += [f"cwt{k} t{k} vss 20f" for k in range(1, SLICES + 1)]
 lines += ["cweclk eclk vss 20f", ".ends"]
