@@ -28,7 +28,7 @@ circuit converts a ramp at tt. Nothing is drawn yet.
 
 Every figure below is from the schematic with estimated wire loads, simulated in ngspice 45
 by the whole sign-off run (`signoff run signoff/lofaz.toml`) that `.ci/run` made on a clean
-clone of commit b546c1f on 2026-12-25. That run took 23 minutes on 8 cores (149 CPU
+clone of commit bad18b4 on 2026-12-25. That run took 22 minutes on 8 cores (147 CPU
 minutes) and ended SIGNOFF OPEN, with every failure listed in `signoff/pending`. None comes from an
 extracted layout, and the error-and-noise model is not built yet.
 
@@ -53,7 +53,7 @@ The project's own rows:
 | Repeated inputs of the offset search that decide differently | 0 | 0 in 60 samples | ss_cold, ss_hot |
 | Threshold shift after a full-scale step (`slice_recovery`) | at most 3.1 mV | 0.25 to 0.5 mV; 8.75 mV; 32 mV or more | tt and ff; ss_hot; ss_cold (unmet) |
 | Tap error 0.5 ns after p2 (`ladder_kick`) | at most 1 mV | 17.5 to 28.5 mV | every corner (unmet) |
-| Latch alone, 23 mV through 3.5 kohm | at most 0.8 ns | 0.765 ns | ss_cold |
+| Latch alone, 23 mV through 3.5 kohm at the preamp's common mode | at most 0.8 ns | 0.783 ns | ss_cold |
 | p1 and p2 non-overlap | at least 100 ps | 187 ps | ff_cold |
 | p1e falling ahead of p1 | 50 to 150 ps | 52.9 to 122 ps | ff_cold to ss_cold |
 | Latch window in the whole circuit | at least 0.8 ns | 1.05 ns | ss_hot |
@@ -65,7 +65,7 @@ phase lines at tt. In `slice_decision` at ss_cold, where each small input follow
 one of the other sign, A alpha reads only 1.19 because the slice keeps part of the previous
 sample (see `doc/attempts/recovery_shift.md`).
 
-A ramp run at tt took 1070 s of ngspice analysis time in that run, with eight runs sharing
+A ramp run at tt took 1076 s of ngspice analysis time in that run, with eight runs sharing
 the machine, which is above the 10 CPU minutes asked. The encoder's 1262 transistors are
 about half of it.
 
