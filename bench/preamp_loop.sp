@@ -22,24 +22,30 @@ vref ref_s 0 0.6
 rref ref_s ref 100                            ; Thevenin resistance of a mid-ladder tap
 
 * SLICE FRONT END
-xsi vin xp p1 p1b vin avdd 0 lofaz_switch wn=8u wp=16u
-xsrp ref xp p2 p2b ref avdd 0 lofaz_switch wn=8u wp=16u
-xsnp ref xn p1 p1b ref avdd 0 lofaz_switch wn=8u wp=16u
-xsnn ref xn p2 p2b ref avdd 0 lofaz_switch wn=8u wp=16u
-xcp gp xp cap_cmim w=10u l=10u
-xcn gn xn cap_cmim w=10u l=10u
+xsi vin xp p1 p1b vin vin lofaz_switch wn=16u wp=32u
+xsrp ref xp p2 p2b ref ref lofaz_switch wn=8u wp=16u
+xsnp ref xn p1 p1b ref ref lofaz_switch wn=16u wp=32u
+xsnn ref xn p2 p2b ref ref lofaz_switch wn=8u wp=16u
+xsdn vin xn 0 avdd vin vin lofaz_switch wn=16u wp=32u
+xwells vin ref avdd 0 lofaz_slice_wells
+xcp1 gp xp cap_cmim w=7.1u l=7.1u
+xcp2 gp xp cap_cmim w=7.1u l=7.1u
+xcn1 gn xn cap_cmim w=7.1u l=7.1u
+xcn2 gn xn cap_cmim w=7.1u l=7.1u
 cbp xp 0 4f
 cbn xn 0 4f
 cwp gp 0 2f
 cwn gn 0 2f
 xpre gp gn dp dn nbias avdd 0 lofaz_preamp
-xfp fp gp p1 p1b avdd avdd 0 lofaz_switch wn=1u wp=6u
-xfn fn gn p1 p1b avdd avdd 0 lofaz_switch wn=1u wp=6u
+xfp fp gp p1 p1b avdd 0 lofaz_switch wn=1u wp=6u
+xfn fn gn p1 p1b avdd 0 lofaz_switch wn=1u wp=6u
+xrsp fp gp done doneb avdd 0 lofaz_switch wn=0.5u wp=1u
+xrsn fn gn done doneb avdd 0 lofaz_switch wn=0.5u wp=1u
 
 * LATCH LOAD IN RESET
 * lclk is low for the loop analysis, then one latch cycle gives the reset kick
 vlclk lclk 0 PULSE(0 {vdd} 1n 50p 50p 1n 20n)
-xlatch dp dn lclk q qb avdd 0 lofaz_latch
+xlatch dp dn lclk q qb done doneb avdd 0 lofaz_latch
 cq q 0 20f
 cqb qb 0 22f                                  ; slight imbalance, so the latch decides
 cwdp dp 0 3f

@@ -1,7 +1,7 @@
 Lofaz slice recovery from a full-scale step
-* Seven slices find their thresholds together. Four of them see an end of the range for
-* three samples before the searched one, and three see the searched input throughout.
-* The searches move the input sources with alter and no reset.
+* Seven slices find their thresholds together. Slices 1, 3, 4 and 6 see the far end of the
+* range for three samples before the searched one, and slices 2, 5 and 7 see the searched
+* input throughout. The searches move the input sources with alter and no reset.
 .param period = 4n
 
 * SUPPLIES AND BIAS
@@ -13,30 +13,30 @@ xbias ibias nbias 0 lofaz_bias
 .nodeset v(ibias)=0.5 v(nbias)=0.5
 
 * TAPS
-* the second, seventh and fourteenth taps, through their ladder resistance
-vtaplow taplow_s 0 0.4125
-rtaplow taplow_s taplow 44
-vtapmid tapmid_s 0 0.5375
-rtapmid tapmid_s tapmid 98
-vtaphigh taphigh_s 0 0.7875
-rtaphigh taphigh_s taphigh 44
+* ref1, ref8 and ref15, each through its own Thevenin resistance in the ladder (25 ohm segments, 2 ohm ends)
+vtaplow taplow_s 0 0.38125
+rtaplow taplow_s taplow 25
+vtapmid tapmid_s 0 0.6
+rtapmid tapmid_s tapmid 101
+vtaphigh taphigh_s 0 0.81875
+rtaphigh taphigh_s taphigh 25
 
 * INPUTS
 * the input steps during p2 of the third sample
-vlow_step in_low_step_s 0 PWL(0 0.85 10.6n 0.85 10.7n 0.4125)
-rlow_step in_low_step_s in_low_step 50
-vlow_still in_low_still_s 0 PWL(0 0.4125 10.6n 0.4125 10.7n 0.4125)
-rlow_still in_low_still_s in_low_still 50
-vmid_up in_mid_up_s 0 PWL(0 0.35 10.6n 0.35 10.7n 0.5375)
-rmid_up in_mid_up_s in_mid_up 50
-vmid_down in_mid_down_s 0 PWL(0 0.85 10.6n 0.85 10.7n 0.5375)
-rmid_down in_mid_down_s in_mid_down 50
-vmid_still in_mid_still_s 0 PWL(0 0.5375 10.6n 0.5375 10.7n 0.5375)
-rmid_still in_mid_still_s in_mid_still 50
-vhigh_step in_high_step_s 0 PWL(0 0.35 10.6n 0.35 10.7n 0.7875)
-rhigh_step in_high_step_s in_high_step 50
-vhigh_still in_high_still_s 0 PWL(0 0.7875 10.6n 0.7875 10.7n 0.7875)
-rhigh_still in_high_still_s in_high_still 50
+vs1 in1_s 0 PWL(0 0.85 10.6n 0.85 10.7n 0.38125)
+rs1 in1_s in1 50
+vs2 in2_s 0 PWL(0 0.38125 10.6n 0.38125 10.7n 0.38125)
+rs2 in2_s in2 50
+vs3 in3_s 0 PWL(0 0.35 10.6n 0.35 10.7n 0.6)
+rs3 in3_s in3 50
+vs4 in4_s 0 PWL(0 0.85 10.6n 0.85 10.7n 0.6)
+rs4 in4_s in4 50
+vs5 in5_s 0 PWL(0 0.6 10.6n 0.6 10.7n 0.6)
+rs5 in5_s in5 50
+vs6 in6_s 0 PWL(0 0.35 10.6n 0.35 10.7n 0.81875)
+rs6 in6_s in6 50
+vs7 in7_s 0 PWL(0 0.81875 10.6n 0.81875 10.7n 0.81875)
+rs7 in7_s in7 50
 
 * CLOCKS
 * clk starts high, so the operating point is found with the feedback switches closed
@@ -44,8 +44,8 @@ vclk clk_s 0 PULSE({dvdd} 0 {period/2} 50p 50p {period/2 - 50p} {period})
 rclk clk_s clk 50
 xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd 0 lofaz_clkgen
 * the eight other slices on the phase lines
-cp1 p1 0 480f
-cp1b p1b 0 600f
+cp1 p1 0 770f
+cp1b p1b 0 960f
 cp1e p1e 0 180f
 cp1eb p1eb 0 250f
 cp2 p2 0 480f
@@ -54,124 +54,81 @@ clclk lclk 0 130f
 celk eclk 0 60f
 
 * SLICES
-xlow_step in_low_step taplow p1 p1b p1e p1eb p2 p2b lclk nbias t_low_step avdd 0 lofaz_slice
-ctlow_step t_low_step 0 20f
-xlow_still in_low_still taplow p1 p1b p1e p1eb p2 p2b lclk nbias t_low_still avdd 0 lofaz_slice
-ctlow_still t_low_still 0 20f
-xmid_up in_mid_up tapmid p1 p1b p1e p1eb p2 p2b lclk nbias t_mid_up avdd 0 lofaz_slice
-ctmid_up t_mid_up 0 20f
-xmid_down in_mid_down tapmid p1 p1b p1e p1eb p2 p2b lclk nbias t_mid_down avdd 0 lofaz_slice
-ctmid_down t_mid_down 0 20f
-xmid_still in_mid_still tapmid p1 p1b p1e p1eb p2 p2b lclk nbias t_mid_still avdd 0 lofaz_slice
-ctmid_still t_mid_still 0 20f
-xhigh_step in_high_step taphigh p1 p1b p1e p1eb p2 p2b lclk nbias t_high_step avdd 0 lofaz_slice
-cthigh_step t_high_step 0 20f
-xhigh_still in_high_still taphigh p1 p1b p1e p1eb p2 p2b lclk nbias t_high_still avdd 0 lofaz_slice
-cthigh_still t_high_still 0 20f
+xslice1 in1 taplow p1 p1b p1e p1eb p2 p2b lclk nbias t1 avdd 0 lofaz_slice
+xwells1 in1 taplow avdd 0 lofaz_slice_wells
+ct1 t1 0 20f
+xslice2 in2 taplow p1 p1b p1e p1eb p2 p2b lclk nbias t2 avdd 0 lofaz_slice
+xwells2 in2 taplow avdd 0 lofaz_slice_wells
+ct2 t2 0 20f
+xslice3 in3 tapmid p1 p1b p1e p1eb p2 p2b lclk nbias t3 avdd 0 lofaz_slice
+xwells3 in3 tapmid avdd 0 lofaz_slice_wells
+ct3 t3 0 20f
+xslice4 in4 tapmid p1 p1b p1e p1eb p2 p2b lclk nbias t4 avdd 0 lofaz_slice
+xwells4 in4 tapmid avdd 0 lofaz_slice_wells
+ct4 t4 0 20f
+xslice5 in5 tapmid p1 p1b p1e p1eb p2 p2b lclk nbias t5 avdd 0 lofaz_slice
+xwells5 in5 tapmid avdd 0 lofaz_slice_wells
+ct5 t5 0 20f
+xslice6 in6 taphigh p1 p1b p1e p1eb p2 p2b lclk nbias t6 avdd 0 lofaz_slice
+xwells6 in6 taphigh avdd 0 lofaz_slice_wells
+ct6 t6 0 20f
+xslice7 in7 taphigh p1 p1b p1e p1eb p2 p2b lclk nbias t7 avdd 0 lofaz_slice
+xwells7 in7 taphigh avdd 0 lofaz_slice_wells
+ct7 t7 0 20f
 
 .control
 set noaskquit
-save v(avdd) v(t_low_step) v(t_low_still) v(t_mid_up) v(t_mid_down) v(t_mid_still) v(t_high_step) v(t_high_still)
-let low_low_step = -0.032
-let high_low_step = 0.032
-let low_low_still = -0.032
-let high_low_still = 0.032
-let low_mid_up = -0.032
-let high_mid_up = 0.032
-let low_mid_down = -0.032
-let high_mid_down = 0.032
-let low_mid_still = -0.032
-let high_mid_still = 0.032
-let low_high_step = -0.032
-let high_high_step = 0.032
-let low_high_still = -0.032
-let high_high_still = 0.032
-let level = 0
+save v(avdd) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
+
+* SEARCH
+* Eleven halvings of plus or minus 0.25 V leave 0.25 mV. A slice that never leaves its
+* previous decision ends at a limit, and its shift then fails the row.
+compose tap values 0.38125 0.38125 0.6 0.6 0.6 0.81875 0.81875
+compose previous values 0.85 0 0.35 0.85 0 0.35 0
+compose still values 0 1 0 0 1 0 1
+let low = tap*0 - 0.25
+let high = tap*0 + 0.25
 let supply = 0
+let level = 0
 let trial = 0
 let vtest = 0
+let vprev = 0
+let index = 0
 let step = 0
-while step < 8
-  let trial = (low_low_step + high_low_step)/2
-  let vtest = 0.4125 + trial
-  alter @vlow_step[pwl] = [ 0 0.85 10.6n 0.85 10.7n $&vtest ]
-  let trial = (low_low_still + high_low_still)/2
-  let vtest = 0.4125 + trial
-  alter @vlow_still[pwl] = [ 0 $&vtest 10.6n $&vtest 10.7n $&vtest ]
-  let trial = (low_mid_up + high_mid_up)/2
-  let vtest = 0.5375 + trial
-  alter @vmid_up[pwl] = [ 0 0.35 10.6n 0.35 10.7n $&vtest ]
-  let trial = (low_mid_down + high_mid_down)/2
-  let vtest = 0.5375 + trial
-  alter @vmid_down[pwl] = [ 0 0.85 10.6n 0.85 10.7n $&vtest ]
-  let trial = (low_mid_still + high_mid_still)/2
-  let vtest = 0.5375 + trial
-  alter @vmid_still[pwl] = [ 0 $&vtest 10.6n $&vtest 10.7n $&vtest ]
-  let trial = (low_high_step + high_high_step)/2
-  let vtest = 0.7875 + trial
-  alter @vhigh_step[pwl] = [ 0 0.35 10.6n 0.35 10.7n $&vtest ]
-  let trial = (low_high_still + high_high_still)/2
-  let vtest = 0.7875 + trial
-  alter @vhigh_still[pwl] = [ 0 $&vtest 10.6n $&vtest 10.7n $&vtest ]
+while step < 11
+  foreach k 1 2 3 4 5 6 7
+    let index = $k - 1
+    let trial = (low[index] + high[index])/2
+    let vtest = tap[index] + trial
+    let vprev = still[index]*vtest + (1 - still[index])*previous[index]
+    alter @vs$k[pwl] = [ 0 $&vprev 10.6n $&vprev 10.7n $&vtest ]
+  end
   tran 20p 17.5n
   meas tran supply find v(avdd) at=17.4n
-  let trial = (low_low_step + high_low_step)/2
-  meas tran level find v(t_low_step) at=17.4n
-  if level gt supply/2
-    let high_low_step = trial
-  else
-    let low_low_step = trial
-  end
-  let trial = (low_low_still + high_low_still)/2
-  meas tran level find v(t_low_still) at=17.4n
-  if level gt supply/2
-    let high_low_still = trial
-  else
-    let low_low_still = trial
-  end
-  let trial = (low_mid_up + high_mid_up)/2
-  meas tran level find v(t_mid_up) at=17.4n
-  if level gt supply/2
-    let high_mid_up = trial
-  else
-    let low_mid_up = trial
-  end
-  let trial = (low_mid_down + high_mid_down)/2
-  meas tran level find v(t_mid_down) at=17.4n
-  if level gt supply/2
-    let high_mid_down = trial
-  else
-    let low_mid_down = trial
-  end
-  let trial = (low_mid_still + high_mid_still)/2
-  meas tran level find v(t_mid_still) at=17.4n
-  if level gt supply/2
-    let high_mid_still = trial
-  else
-    let low_mid_still = trial
-  end
-  let trial = (low_high_step + high_high_step)/2
-  meas tran level find v(t_high_step) at=17.4n
-  if level gt supply/2
-    let high_high_step = trial
-  else
-    let low_high_step = trial
-  end
-  let trial = (low_high_still + high_high_still)/2
-  meas tran level find v(t_high_still) at=17.4n
-  if level gt supply/2
-    let high_high_still = trial
-  else
-    let low_high_still = trial
+  foreach k 1 2 3 4 5 6 7
+    let index = $k - 1
+    let trial = (low[index] + high[index])/2
+    let level = -10
+    meas tran level find v(t$k) at=17.4n
+    if level lt -5
+      echo "slice_recovery: no level read on t$k"
+      quit 1
+    end
+    if level gt supply/2
+      let high[index] = trial
+    else
+      let low[index] = trial
+    end
   end
   let step = step + 1
 end
 
 * SHIFTS AGAINST THE STILL SLICES
-let shift_low = 1000*((low_low_step + high_low_step) - (low_low_still + high_low_still))/2
-let shift_mid_up = 1000*((low_mid_up + high_mid_up) - (low_mid_still + high_mid_still))/2
-let shift_mid_down = 1000*((low_mid_down + high_mid_down) - (low_mid_still + high_mid_still))/2
-let shift_high = 1000*((low_high_step + high_high_step) - (low_high_still + high_high_still))/2
+let found = 1000*(low + high)/2
+let shift_low = found[0] - found[1]
+let shift_mid_up = found[2] - found[4]
+let shift_mid_down = found[3] - found[4]
+let shift_high = found[5] - found[6]
 let shift = max(max(abs(shift_low), abs(shift_high)), max(abs(shift_mid_up), abs(shift_mid_down)))
 echo "shift_low_mv = $&shift_low"
 echo "shift_mid_up_mv = $&shift_mid_up"

@@ -1,19 +1,28 @@
 .subckt lofaz_slice vin ref p1 p1b p1e p1eb p2 p2b lclk nbias t avdd vss
 * BOTTOM-PLATE SWITCHES
-* The pmos wells sit on the driven side, which removes their body effect in the middle of
-* the range at ss_cold and never leaves a well forward biased while the switch is open.
-* Cn goes through the same pair of switches as Cp, both from the tap, so charge
-* injection and kickback are common mode.
-xsip vin xp p1 p1b vin avdd vss lofaz_switch wn=8u wp=16u
-xsrp ref xp p2 p2b ref avdd vss lofaz_switch wn=8u wp=16u
-xsin ref xn p1 p1b ref avdd vss lofaz_switch wn=8u wp=16u
-xsrn ref xn p2 p2b ref avdd vss lofaz_switch wn=8u wp=16u
+* Both bodies of every bottom-plate gate sit on its driven side: the pmos in its own nwell and
+* the nmos in an isolated p-well. This removes the body effect that left the gates weak in
+* mid-range at ss_cold (doc/failures/switch_weak_spot.md). The isolboxes of the two p-wells
+* (vin and ref) are instanced one level up, in lofaz_slice_wells.
+* Cn goes through the same pair of gates as Cp, both from the tap, so charge injection and
+* kickback are common mode.
+xsip vin xp p1 p1b vin vin lofaz_switch wn=16u wp=32u          $ twice the first cut once the body effect is gone
+xsrp ref xp p2 p2b ref ref lofaz_switch wn=8u wp=16u
+xsin ref xn p1 p1b ref ref lofaz_switch wn=16u wp=32u          $ matches the input gate
+xsrn ref xn p2 p2b ref ref lofaz_switch wn=8u wp=16u
+
+* REPLICA
+* Never closed. The open input gate's junctions on xp face the vin wells in p2, and this gate
+* puts the same junctions from xn to vin, so the coupling from vin in p2 is common mode.
+xsdn vin xn vss avdd vin vin lofaz_switch wn=16u wp=32u
 
 * OFFSET-STORAGE CAPACITORS
-* 10 x 10 um cmim, 150 fF against about 100 fF of preamp input with its Miller part
-* (alpha 0.6), bottom plate on the driven side
-xcp gp xp cap_cmim w=10u l=10u
-xcn gn xn cap_cmim w=10u l=10u
+* two 7.1 x 7.1 um units each, 151 fF against about 100 fF of preamp input with its Miller
+* part (alpha 0.6), drawn as a common-centroid quad, bottom plate on the driven side
+xcp1 gp xp cap_cmim w=7.1u l=7.1u
+xcp2 gp xp cap_cmim w=7.1u l=7.1u
+xcn1 gn xn cap_cmim w=7.1u l=7.1u
+xcn2 gn xn cap_cmim w=7.1u l=7.1u
 cbp xp vss 4f                                 ; bottom plate and switch wiring
 cbn xn vss 4f
 cwp gp vss 2f                                 ; top plate to gate
@@ -21,13 +30,20 @@ cwn gn vss 2f
 
 * PREAMP IN UNITY FEEDBACK DURING P1E
 xpre gp gn dp dn nbias avdd vss lofaz_preamp
-xfbp dp gp p1e p1eb avdd avdd vss lofaz_switch wn=1u wp=6u
-xfbn dn gn p1e p1eb avdd avdd vss lofaz_switch wn=1u wp=6u
+xfbp dp gp p1e p1eb avdd vss lofaz_switch wn=1u wp=6u
+xfbn dn gn p1e p1eb avdd vss lofaz_switch wn=1u wp=6u
 cwdp dp vss 3f
 cwdn dn vss 3f
 
+* RESTORE
+* Closes once this slice's latch has decided and opens when lclk falls, about 0.7 ns before
+* the sampling instant at ss_cold, so the top plates start p1 near the auto-zero level and the
+* loop absorbs the switches' charge.
+xrsp dp gp done doneb avdd vss lofaz_switch wn=0.5u wp=1u
+xrsn dn gn done doneb avdd vss lofaz_switch wn=0.5u wp=1u
+
 * LATCH
 * t is high when vin is above ref: the Cp-side gate falls in p2 and its drain rises.
-xlatch dp dn lclk t tb avdd vss lofaz_latch
+xlatch dp dn lclk t tb done doneb avdd vss lofaz_latch
 cwtb tb vss 2f
 .ends

@@ -20,8 +20,9 @@ lines = [
     "",
     "* SLICES",
 ]
-lines += [f"xslice{k} vin ref{k} p1 p1b p1e p1eb p2 p2b lclk nbias t{k} avdd vss lofaz_slice"
-          for k in range(1, SLICES + 1)]
+for k in range(1, SLICES + 1):
+    lines.append(f"xslice{k} vin ref{k} p1 p1b p1e p1eb p2 p2b lclk nbias t{k} avdd vss lofaz_slice")
+    lines.append(f"xwells{k} vin ref{k} avdd vss lofaz_slice_wells")
 lines += [
     "",
     "* ENCODER",
