@@ -23,17 +23,11 @@ xcp1 gp xp cap_cmim w=7.1u l=7.1u
 xcp2 gp xp cap_cmim w=7.1u l=7.1u
 xcn1 gn xn cap_cmim w=7.1u l=7.1u
 xcn2 gn xn cap_cmim w=7.1u l=7.1u
-cbp xp vss 4f                                 ; bottom plate and switch wiring
-cbn xn vss 4f
-cwp gp vss 2f                                 ; top plate to gate
-cwn gn vss 2f
 
 * PREAMP IN UNITY FEEDBACK DURING P1E
 xpre gp gn dp dn nbias avdd vss lofaz_preamp
 xfbp dp gp p1e p1eb avdd vss lofaz_switch wn=1u wp=6u
 xfbn dn gn p1e p1eb avdd vss lofaz_switch wn=1u wp=6u
-cwdp dp vss 3f
-cwdn dn vss 3f
 
 * RESTORE
 * Closes once this slice's latch has decided and opens when lclk falls, about 0.7 ns before
@@ -45,5 +39,4 @@ xrsn dn gn done doneb avdd vss lofaz_switch wn=0.5u wp=1u
 * LATCH
 * t is high when vin is above ref: the Cp-side gate falls in p2 and its drain rises.
 xlatch dp dn lclk t tb done doneb avdd vss lofaz_latch
-cwtb tb vss 2f
 .ends

@@ -48,7 +48,7 @@ RISER_PITCH = 0.45
 TRACK_W = 0.3          # Metal4 track
 TRACK_PITCH = 0.7
 TRACK_START = 3.0      # height of the first track
-TRACK_COUNT = 30
+TRACK_COUNT = 32
 STRAP_W = 0.3          # Metal2 strap
 
 top = gdstk.Cell("lofaz_slice")
@@ -128,6 +128,7 @@ requests = []          # (net, Metal2 rectangle, y, reach) of every pin
 drops = {}             # net -> x where a Metal5 island drops onto its track
 metal2 = []            # every Metal2 rectangle, for the clearance search
 straps = []            # (net, y, rectangle) of every device strap
+wires = {}             # net -> (metal level, rectangle), for the coupling report
 
 
 def metal2_free(rect, own=()):
@@ -136,9 +137,10 @@ def metal2_free(rect, own=()):
                for a0, b0, a1, b1 in metal2 if (a0, b0, a1, b1) not in own)
 
 
-def add_metal2(x0, y0, x1, y1):
+def add_metal2(x0, y0, x1, y1, net=None):
     rect = (round(min(x0, x1), 3), round(min(y0, y1), 3), round(max(x0, x1), 3), round(max(y0, y1), 3))
     metal2.append(rect)
+    wires.setdefault(net, []).append((2, rect))
     box(METAL[2], *rect)
     return rect
 
@@ -149,11 +151,11 @@ def strap(net, x0, x1, y):
         if other == net and abs(oy - y) < 1e-3 and -0.01 < x0 - old[2] < 2.0:
             bridge = (old[2], round(y - STRAP_W / 2, 3), round(x1, 3), round(y + STRAP_W / 2, 3))
             if metal2_free(bridge, own=[old]):
-                straps.append((net, y, add_metal2(*bridge)))
+                straps.append((net, y, add_metal2(*bridge, net=net)))
                 return
-    rect = add_metal2(x0, y - STRAP_W / 2, x1, y + STRAP_W / 2)
+    rect = add_metal2(x0, y - STRAP_W / 2, x1, y + STRAP_W / 2, net=net)
     straps.append((net, y, rect))
-    requests.append((net, rect, y, 3.0))
+    requests.append((net, rect, y, 6.0))
 
 
 def escape(net, x0, y0, x1, y1):
@@ -171,7 +173,7 @@ def escape(net, x0, y0, x1, y1):
         for pad in pads:
             if metal2_free(pad):
                 box(VIA[1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-                requests.append((net, add_metal2(*pad), y, 2.0))
+                requests.append((net, add_metal2(*pad, net=net), y, 4.0))
                 return
     near = [r for r in metal2 if abs((r[0] + r[2]) / 2 - cx) < 1.5 and abs((r[1] + r[3]) / 2 - cy) < 1.5]
     sys.exit(f"lofaz_slice: no room on Metal2 over the {net} pin at {cx:.2f}, {cy:.2f} ({x0:.2f} {y0:.2f} {x1:.2f} {y1:.2f}), near {near}")
@@ -182,7 +184,7 @@ def escape(net, x0, y0, x1, y1):
 # active, and each source or drain net a Metal2 strap. Straps run across the active where the
 # fingers are tall enough, and otherwise below it on lengthened Metal1 strips.
 
-def transistor(kind, x, y, l, finger, strips, gates, below=False, ties=()):
+def transistor(kind, x, y, l, finger, strips, gates, below=False, ties=(), levels=None):
     """strips: nets of the ng+1 diffusions; gates: (net, side) per finger, side 't' or 'b', with
     net 'tie' for a dummy whose gate is tied to the outer diffusion beside it. ties: Metal1 shapes
     of body ties joined to the first diffusion."""
@@ -235,6 +237,7 @@ def transistor(kind, x, y, l, finger, strips, gates, below=False, ties=()):
     if not inside and any(side == "b" for _, side in gates):
         sys.exit(f"lofaz_slice: {kind} fingers of {finger} um are too short for {len(nets)} straps")
     for order, net in enumerate(nets):
+        order = (levels or {}).get(net, order)
         sy = round(y + 0.6 + 0.8 * order if inside else y - 1.1 - 0.6 * order, 3)
         xs = []
         for (mx0, mx1), strip_net in zip(metal1, strips):
@@ -271,7 +274,7 @@ def switch(kind, x, y, size, finger, a, b, on, onb, tie=None):
 def small_switch(kind, x, y, size, a, b, on, onb):
     # main device and its half-size dummy as two single-finger PCells
     x = transistor(kind, x, y, SWITCH_L, size, [a, b], [(on, "t")], below=True)
-    return transistor(kind, x + 1.2, y, SWITCH_L, size / 2, [b, b], [(onb, "t")], below=True)
+    return transistor(kind, x + 1.2, y, SWITCH_L, size / 2, [b, b], [(onb, "t")], below=True, levels={b: 1})
 
 
 # TAPS
@@ -385,16 +388,18 @@ fn, fp = FEEDBACK_GATE
 rn, rp = RESTORE_GATE
 xs = x + 8.0
 for d, g in (("dp", "gp"), ("dn", "gn")):
-    xs = small_switch("nmos", xs, ROW + 6.0, fn, d, g, "p1e", "p1eb") + 2.0
-    xs = small_switch("nmos", xs, ROW + 6.0, rn, d, g, "done", "doneb") + 2.0
+    xs = small_switch("nmos", xs, ROW + 6.0, fn, d, g, "p1e", "p1eb") + 5.0
+    xs = small_switch("nmos", xs, ROW + 6.0, rn, d, g, "done", "doneb") + 5.0
 xs = x + 8.0
 well = xs - 1.0
 tap(xs, ROW + 10.5, xs + 0.3, ROW + 13.5, kind="n", net="avdd")
 xs += 0.9
 for d, g in (("dp", "gp"), ("dn", "gn")):
-    xs = switch("pmos", xs, ROW + 10.0, fp, fp / 2, d, g, "p1eb", "p1e") + 2.0
-    xs = small_switch("pmos", xs, ROW + 10.0, rp, d, g, "doneb", "done") + 2.0
-box(NWELL, well, ROW + 7.6, xs + 0.3, ROW + 14.3)
+    xs = switch("pmos", xs, ROW + 10.0, fp, fp / 2, d, g, "p1eb", "p1e") + 5.0
+    xs = small_switch("pmos", xs, ROW + 10.0, rp, d, g, "doneb", "done") + 5.0
+tap(xs, ROW + 10.5, xs + 0.3, ROW + 13.5, kind="n", net="avdd")
+box(NWELL, well, ROW + 7.6, xs + 1.3, ROW + 14.3)
+xs += 1.0
 x = max(xs, x + TAIL_FINGERS * (TAIL_L + 0.38) + 0.5) + 1.0
 
 # LOADS
@@ -412,13 +417,13 @@ x += 1.0
 # nmos row: tail, the interdigitated input pair A B B A, cross-coupled pair
 latch = x
 wt, lt = LATCH_TAIL
-x = transistor("nmos", x, ROW + 1.5, lt, wt, ["xlatch_tail", "vss"], [("lclk", "t")]) + 2.0
+x = transistor("nmos", x, ROW + 1.5, lt, wt, ["xlatch_tail", "vss"], [("lclk", "t")]) + 7.0
 wi, li = LATCH_PAIR
 x = transistor("nmos", x, ROW + 1.5, li, wi / 2, ["xlatch_xp", "xlatch_tail", "xlatch_xn", "xlatch_tail", "xlatch_xp"],
-               [("dp", "t"), ("dn", "b"), ("dn", "b"), ("dp", "t")]) + 2.0
+               [("dp", "t"), ("dn", "b"), ("dn", "b"), ("dp", "t")]) + 7.0
 wc, lc = LATCH_CROSS_N
-x = transistor("nmos", x, ROW + 1.5, lc, wc, ["xlatch_on", "xlatch_xp"], [("xlatch_op", "t")]) + 2.0
-x = transistor("nmos", x, ROW + 1.5, lc, wc, ["xlatch_op", "xlatch_xn"], [("xlatch_on", "t")]) + 2.0
+x = transistor("nmos", x, ROW + 1.5, lc, wc, ["xlatch_on", "xlatch_xp"], [("xlatch_op", "t")]) + 7.0
+x = transistor("nmos", x, ROW + 1.5, lc, wc, ["xlatch_op", "xlatch_xn"], [("xlatch_on", "t")]) + 7.0
 latch_end = x
 
 # pmos row in one avdd well: cross-coupled pair and the four reset devices
@@ -427,13 +432,15 @@ tap(x, ROW + 11.0, x + 0.3, ROW + 13.5, kind="n", net="avdd")
 x += 0.9
 wp5, lp5 = LATCH_CROSS_P
 x = transistor("pmos", x, ROW + 11.0, lp5, wp5, ["xlatch_on", "avdd", "xlatch_op"],
-               [("xlatch_op", "t"), ("xlatch_on", "b")]) + 2.0
+               [("xlatch_op", "t"), ("xlatch_on", "b")]) + 7.0
 wr7, lr7 = LATCH_RESET
 x = transistor("pmos", x, ROW + 11.0, lr7, wr7, ["xlatch_on", "avdd", "xlatch_op"], [("lclk", "t")] * 2,
-               below=True) + 2.0
+               below=True) + 7.0
 x = transistor("pmos", x, ROW + 11.0, lr7, wr7, ["xlatch_xp", "avdd", "xlatch_xn"], [("lclk", "t")] * 2,
-               below=True) + 2.0
-box(NWELL, latch - 0.6, ROW + 7.9, x + 0.2, ROW + 14.8)
+               below=True) + 7.0
+tap(x, ROW + 11.0, x + 0.3, ROW + 13.5, kind="n", net="avdd")
+box(NWELL, latch - 0.6, ROW + 7.9, x + 1.2, ROW + 14.8)
+x += 1.0
 latch_end = max(latch_end, x)
 
 # STANDARD CELLS
@@ -466,16 +473,21 @@ def stdcell(kind, x0, y0, connections):
     return x0 + bx1 - 0.24
 
 
-# the rails run through the abutted row, so its two end cells lift them
 power = {"VDD": "avdd", "VSS": "vss"}
 x = latch
 cells_y = ROW + 16.5
-x = stdcell("sg13g2_buf_1", x, cells_y, {"A": "xlatch_on", "X": "xlatch_sn", **power})
-x = stdcell("sg13g2_buf_1", x, cells_y, {"A": "xlatch_op", "X": "xlatch_sp"})
-x = stdcell("sg13g2_nand2_2", x, cells_y, {"Y": "t", "A": "xlatch_sn", "B": "tb"})
-x = stdcell("sg13g2_nand2_2", x, cells_y, {"Y": "tb", "A": "xlatch_sp", "B": "t"})
-x = stdcell("sg13g2_xor2_1", x, cells_y, {"X": "done", "A": "xlatch_sn", "B": "xlatch_sp"})
-x = stdcell("sg13g2_xnor2_1", x, cells_y, {"Y": "doneb", "A": "xlatch_sn", "B": "xlatch_sp", **power})
+row_start = x
+gap = 1.5
+x = stdcell("sg13g2_buf_1", x, cells_y, {"A": "xlatch_on", "X": "xlatch_sn", **power}) + gap
+x = stdcell("sg13g2_buf_1", x, cells_y, {"A": "xlatch_op", "X": "xlatch_sp"}) + gap
+x = stdcell("sg13g2_nand2_2", x, cells_y, {"Y": "t", "A": "xlatch_sn", "B": "tb"}) + gap
+x = stdcell("sg13g2_nand2_2", x, cells_y, {"Y": "tb", "A": "xlatch_sp", "B": "t"}) + gap
+x = stdcell("sg13g2_xor2_1", x, cells_y, {"X": "done", "A": "xlatch_sn", "B": "xlatch_sp"}) + gap
+x = stdcell("sg13g2_xnor2_1", x, cells_y, {"Y": "doneb", "A": "xlatch_sn", "B": "xlatch_sp"})
+# the cells stand apart to leave riser columns between them; rails and well bridge the gaps
+box(METAL[1], row_start, cells_y - 0.22, x, cells_y + 0.22)
+box(METAL[1], row_start, cells_y + 3.56, x, cells_y + 4.0)
+box(NWELL, row_start - 0.24, cells_y + 1.75, x + 0.24, cells_y + 4.17)
 width = round(max(x, latch_end) + 1.0, 1)
 
 substrate_row(0.5, width - 0.5, 0.4)
@@ -485,6 +497,11 @@ substrate_row(0.5, width - 0.5, 0.4)
 # top plates (TopMetal1) join above and below the row and drop onto gp and gn.
 CAP_X, CAP_PITCH = 1.6, CAP_SIDE + 1.8
 GN_TRACK, GP_TRACK, XP_TRACK, XN_TRACK = 1, 20, 8, 11
+# nets whose neighbours in the channel stay empty: the top plates, the preamp outputs and the
+# latch's inner nodes, where a clock or a decision coupled to one side only shifts the threshold
+QUIET = {"gp", "gn", "dp", "dn", "xlatch_on", "xlatch_op", "xlatch_xp", "xlatch_xn", "xlatch_sn", "xlatch_sp"}
+QUIET_PITCH = 0.9
+PAIRS = [("dp", "dn"), ("xlatch_on", "xlatch_op"), ("xlatch_xp", "xlatch_xn"), ("xlatch_sn", "xlatch_sp")]
 gn_y = TRACK_START + GN_TRACK * TRACK_PITCH
 cap_y = gn_y + 3.12
 unit = pcell("cmim", w=um(CAP_SIDE), l=um(CAP_SIDE))
@@ -516,36 +533,66 @@ def route(fixed):
     for net, xs in drops.items():
         lo, hi = spans[net]
         spans[net] = (min([lo] + xs) - 0.5, max([hi] + xs) + 0.5)
-
-    # left-edge assignment around the fixed tracks
-    occupied = {}
-
-    def free(index, lo, hi):
-        return all(hi + 0.6 < a or b + 0.6 < lo for a, b in occupied.get(index, []))
-
-    assignment = dict(fixed)
-    for net, index in fixed.items():
-        occupied.setdefault(index, []).append(spans[net])
-    # each net takes the free track nearest the mean height of its pins, longest nets first
+    for first, second in PAIRS:
+        union = (min(spans[first][0], spans[second][0]), max(spans[first][1], spans[second][1]))
+        spans[first] = spans[second] = union
     heights = {}
     for net, rect, y, reach in requests:
         heights.setdefault(net, []).append(y)
-    for net in sorted((n for n in spans if n not in fixed), key=lambda n: spans[n][0] - spans[n][1]):
-        wanted = (sum(heights[net]) / len(heights[net]) - TRACK_START) / TRACK_PITCH
-        index = min((i for i in range(TRACK_COUNT) if free(i, *spans[net])), key=lambda i: abs(i - wanted))
-        assignment[net] = index
-        occupied.setdefault(index, []).append(spans[net])
 
-    # risers, longest first
+    # TRACKS
+    # Fixed tracks first, then the differential pairs side by side, then every other net on the
+    # free track nearest the mean height of its pins, longest first. Each quiet net or pair has a
+    # vss shield on either side along its span.
+    occupied = {}
+    assignment = {}
+    shields = []
+
+    def free(index, lo, hi):
+        return 0 <= index < TRACK_COUNT and all(hi + 0.6 < a or b + 0.6 < lo for a, b in occupied.get(index, []))
+
+    def take(nets, index):
+        lo, hi = spans[nets[0]]
+        for offset, net in enumerate(nets):
+            assignment[net] = index + offset
+            occupied.setdefault(index + offset, []).append((lo, hi))
+        if QUIET & set(nets):
+            for shield in (index - 1, index + len(nets)):
+                occupied.setdefault(shield, []).append((lo, hi))
+                shields.append((shield, lo, hi))
+
+    for net, index in fixed.items():
+        take([net], index)
+    groups = [list(pair) for pair in PAIRS] + [[net] for net in spans if net not in fixed and
+                                                 not any(net in pair for pair in PAIRS)]
+    for nets in sorted(groups, key=lambda g: (len(g) == 1, spans[g[0]][0] - spans[g[0]][1])):
+        ys = [y for net in nets for y in heights[net]]
+        wanted = (sum(ys) / len(ys) - TRACK_START) / TRACK_PITCH
+        guard = 1 if QUIET & set(nets) else 0
+        lo, hi = spans[nets[0]]
+        index = min((i for i in range(TRACK_COUNT)
+                     if all(free(i + k, lo, hi) for k in range(-guard, len(nets) + guard))),
+                    key=lambda i: abs(i - wanted))
+        take(nets, index)
+    for net, index in sorted(assignment.items(), key=lambda item: item[1]):
+        print(f"  track {index:2d} {net:12s} {spans[net][0]:6.1f} {spans[net][1]:6.1f}", file=sys.stderr)
+
+    # RISERS, LONGEST FIRST
     columns = []
 
-    def column_free(x, lo, hi):
-        return all(abs(x - cx) >= RISER_PITCH - 1e-6 or hi + 0.3 < a or b + 0.3 < lo for cx, a, b in columns)
+    def column_free(x, lo, hi, net):
+        # risers of quiet nets keep clear of every other net
+        def pitch(other):
+            return QUIET_PITCH if other != net and QUIET & {net, other} else RISER_PITCH
+        return all(abs(x - cx) >= pitch(other) - 1e-6 or hi + 0.3 < a or b + 0.3 < lo for cx, a, b, other in columns)
+
+    def track_y(index):
+        return round(TRACK_START + index * TRACK_PITCH, 3)
 
     landed = {}
-    order = sorted(requests, key=lambda r: -abs(TRACK_START + assignment[r[0]] * TRACK_PITCH - r[2]))
+    order = sorted(requests, key=lambda r: -abs(track_y(assignment[r[0]]) - r[2]))
     for net, rect, y, reach in order:
-        ty = round(TRACK_START + assignment[net] * TRACK_PITCH, 3)
+        ty = track_y(assignment[net])
         lo, hi = min(y, ty) - 0.15, max(y, ty) + 0.15
         if hi - lo < 0.75:
             hi = lo + 0.75
@@ -553,42 +600,82 @@ def route(fixed):
         centre = (x0 + x1) / 2
         steps = range(-int((x1 - x0) / 0.1 + reach / 0.05), int((x1 - x0) / 0.1 + reach / 0.05) + 1)
         for column in sorted({round(centre + step * 0.05, 2) for step in steps}, key=lambda c: abs(c - centre)):
-            if column < x0 - reach or column > x1 + reach or not column_free(column, lo, hi):
+            if column < x0 - reach or column > x1 + reach or not column_free(column, lo, hi, net):
                 continue
             if x0 + 0.1 <= column <= x1 - 0.1:
                 break
             extension = (min(column - 0.2, x1), y - 0.15, max(column + 0.2, x0), y + 0.15)
             if metal2_free(extension, own=[rect]):
-                add_metal2(*extension)
+                add_metal2(*extension, net=net)
                 break
         else:
-            near = sorted(c for c in columns if abs(c[0] - centre) < 4 and not (hi + 0.3 < c[1] or c[2] + 0.3 < lo))
-            sys.exit(f"lofaz_slice: no free riser for {net} near x {centre:.2f}, y {y:.2f} to {ty:.2f}, rect {rect}; {near}")
-        columns.append((column, lo, hi))
+            sys.exit(f"lofaz_slice: no free riser for {net} near x {centre:.2f}, y {y:.2f} to {ty:.2f}")
+        columns.append((column, lo, hi, net))
         box(VIA[2], column - 0.095, y - 0.095, column + 0.095, y + 0.095)
         box(METAL[3], column - RISER_W / 2, lo, column + RISER_W / 2, hi)
+        wires.setdefault(net, []).append((3, (column - RISER_W / 2, lo, column + RISER_W / 2, hi)))
         box(VIA[3], column - 0.095, ty - 0.095, column + 0.095, ty + 0.095)
         landed.setdefault(net, []).append(column)
 
+    # SHIELDS
+    # each shield is tied to the vss track by a riser of its own near one of its ends
+    supply_y = track_y(assignment["vss"])
+    for index, lo, hi in shields:
+        sy = track_y(index)
+        low, high = min(sy, supply_y) - 0.15, max(sy, supply_y) + 0.15
+        start, stop = lo + 1.0, hi - 1.0
+        candidates = sorted({round(start + step * 0.05, 2) for step in range(int((stop - start) / 0.05) + 1)},
+                            key=lambda c: min(abs(c - start), abs(c - stop)))
+        column = next((c for c in candidates if column_free(c, low, high, "vss")), None)
+        if column is None:
+            sys.exit(f"lofaz_slice: no tie for the shield on track {index}")
+        columns.append((column, low, high, "vss"))
+        box(METAL[3], column - RISER_W / 2, low, column + RISER_W / 2, high)
+        box(VIA[3], column - 0.095, sy - 0.095, column + 0.095, sy + 0.095)
+        box(VIA[3], column - 0.095, supply_y - 0.095, column + 0.095, supply_y + 0.095)
+        box(METAL[4], lo + 0.6, sy - TRACK_W / 2, hi - 0.6, sy + TRACK_W / 2)
+        landed.setdefault("vss", []).append(column)
+
     for net, index in assignment.items():
-        ty = TRACK_START + index * TRACK_PITCH
+        ty = track_y(index)
         xs = landed.get(net, []) + drops.get(net, [])
         x0, x1 = min(xs) - 0.25, max(xs) + 0.25
         if x1 - x0 < 1.0:
             x1 = x0 + 1.0
         box(METAL[4], x0, ty - TRACK_W / 2, x1, ty + TRACK_W / 2)
+        wires.setdefault(net, []).append((4, (x0, ty - TRACK_W / 2, x1, ty + TRACK_W / 2)))
         for drop in drops.get(net, []):
             box(VIA[4], drop - 0.095, ty - 0.095, drop + 0.095, ty + 0.095)
         if net in LABELLED:
             box(PIN[4], x0, ty - TRACK_W / 2, x1, ty + TRACK_W / 2)
             top.add(gdstk.Label(net, (x0 + 0.2, ty), layer=TEXT[4][0], texttype=TEXT[4][1]))
-    return max(assignment.values())
+    return max(max(assignment.values()), max(index for index, _, _ in shields))
 
 
 tracks = route({"gn": GN_TRACK, "gp": GP_TRACK, "xp": XP_TRACK, "xn": XN_TRACK})
 height = round(max(ROW + 23.5, TRACK_START + (tracks + 1) * TRACK_PITCH, cap_y + 11.5), 1)
 box((189, 0), 0, 0, width, height)
 print(f"lofaz_slice: {width} x {height} um, {tracks + 1} tracks, {len(requests)} risers")
+
+
+
+def coupling(first, second):
+    """Rough facing length and overlap between two nets' wires, to find asymmetric couplings."""
+    report = []
+    for level, (a0, b0, a1, b1) in wires.get(first, []):
+        for other, (c0, d0, c1, d1) in wires.get(second, []):
+            gap_x, gap_y = max(c0 - a1, a0 - c1), max(d0 - b1, b0 - d1)
+            if level == other and max(gap_x, gap_y) < 1.0 and min(gap_x, gap_y) < 0:
+                report.append((level, "beside", round(max(gap_x, gap_y), 2), (a0, b0, a1, b1), (c0, d0, c1, d1)))
+            if abs(level - other) == 1 and gap_x < 0 and gap_y < 0:
+                report.append((level, f"over {other}", round(gap_x * gap_y, 2), (a0, b0, a1, b1), (c0, d0, c1, d1)))
+    return report
+
+
+if len(sys.argv) == 3:
+    for line in coupling(*sys.argv[1:]):
+        print(line)
+    sys.exit()
 
 OUT.mkdir(parents=True, exist_ok=True)
 library.write_gds(str(OUT / "lofaz_slice.gds"))
