@@ -496,11 +496,12 @@ substrate_row(0.5, width - 0.5, 0.4)
 # Cp and Cn as A B B A over the channel. Bottom plates (Metal5) drop onto the xp and xn tracks,
 # top plates (TopMetal1) join above and below the row and drop onto gp and gn.
 CAP_X, CAP_PITCH = 1.6, CAP_SIDE + 1.8
-GN_TRACK, GP_TRACK, XP_TRACK, XN_TRACK = 1, 20, 8, 11
+GN_TRACK, GP_TRACK, XP_TRACK, XN_TRACK = 2, 21, 9, 12
 # nets whose neighbours in the channel stay empty: the top plates, the preamp outputs and the
 # latch's inner nodes, where a clock or a decision coupled to one side only shifts the threshold
 QUIET = {"gp", "gn", "dp", "dn", "xlatch_on", "xlatch_op", "xlatch_xp", "xlatch_xn", "xlatch_sn", "xlatch_sp"}
 QUIET_PITCH = 0.9
+FAR = {"gp", "gn"}     # shielded one empty track away, to keep their capacitance down
 PAIRS = [("dp", "dn"), ("xlatch_on", "xlatch_op"), ("xlatch_xp", "xlatch_xn"), ("xlatch_sn", "xlatch_sp")]
 gn_y = TRACK_START + GN_TRACK * TRACK_PITCH
 cap_y = gn_y + 3.12
@@ -557,7 +558,11 @@ def route(fixed):
             assignment[net] = index + offset
             occupied.setdefault(index + offset, []).append((lo, hi))
         if QUIET & set(nets):
-            for shield in (index - 1, index + len(nets)):
+            gap = 1 if FAR & set(nets) else 0
+            for k in range(1, gap + 1):
+                occupied.setdefault(index - k, []).append((lo, hi))
+                occupied.setdefault(index + len(nets) - 1 + k, []).append((lo, hi))
+            for shield in (index - 1 - gap, index + len(nets) + gap):
                 occupied.setdefault(shield, []).append((lo, hi))
                 shields.append((shield, lo, hi))
 
