@@ -32,8 +32,16 @@ ceclk eclk 0 80f
 run
 let half = v(dvdd)[0]/2
 
+* GATE THRESHOLDS
+* A gate between vin and a tap conducts once its nmos gate is 0.25 V above the lowest signal
+* (0.35 V) or its pmos gate 0.25 V below the highest (0.85 V). Both levels are 0.6 V.
+let nmos_on = 0.35 + 0.25
+let pmos_on = 0.85 - 0.25
+
 * Periods 3 to 5 are measured, from one quarter period before their clk rise.
 let nonoverlap = 1
+let gap_to_p1 = 1
+let gap_to_p2 = 1
 let lead_min = 1
 let lead_max = 0
 let window = 1
@@ -67,10 +75,23 @@ while cycle < 6
   let edges = edges + p1eb_rise + p1_fall + p1b_rise + p2_rise + p2b_fall + lclk_rise + p1_next
   let measured = measured + 1 + 0*edges
 
-  let gap_first = p1_rise - p2_fall
-  let gap_second = p2_rise - p1_fall
+  * Every pair of devices that can join vin to the tap through xp, at the gates' thresholds
+  meas tran ref_off_n when v(p2)=$&nmos_on fall=1 td=$&start
+  meas tran ref_off_p when v(p2b)=$&pmos_on rise=1 td=$&start
+  meas tran input_on_n when v(p1)=$&nmos_on rise=1 td=$&start
+  meas tran input_on_p when v(p1b)=$&pmos_on fall=1 td=$&start
+  meas tran input_off_n when v(p1)=$&nmos_on fall=1 td=$&p1_rise
+  meas tran input_off_p when v(p1b)=$&pmos_on rise=1 td=$&p1_rise
+  meas tran ref_on_n when v(p2)=$&nmos_on rise=1 td=$&p1_fall
+  meas tran ref_on_p when v(p2b)=$&pmos_on fall=1 td=$&p1_fall
+  let edges = ref_off_n + ref_off_p + input_on_n + input_on_p + input_off_n + input_off_p + ref_on_n + ref_on_p
+  let measured = measured + 0*edges
+  let gap_first = min(input_on_n, input_on_p) - max(ref_off_n, ref_off_p)
+  let gap_second = min(ref_on_n, ref_on_p) - max(input_off_n, input_off_p)
   let lead = p1_fall - p1e_fall
   let wait = p1_next - lclk_rise
+  let gap_to_p1 = min(gap_to_p1, gap_first)
+  let gap_to_p2 = min(gap_to_p2, gap_second)
   if gap_first < nonoverlap
     let nonoverlap = gap_first
   end
@@ -103,6 +124,7 @@ while cycle < 6
   * A missing one then stops the count above.
   unlet edges start start_next cycle_next clk_rise clk_next p2_fall p2b_rise p1_rise p1b_fall p1e_rise p1eb_fall p1e_fall
   unlet p1eb_rise p1_fall p1b_rise p2_rise p2b_fall lclk_rise p1_next
+  unlet ref_off_n ref_off_p input_on_n input_on_p input_off_n input_off_p ref_on_n ref_on_p
   let cycle = cycle + 1
 end
 
@@ -121,7 +143,11 @@ if measured = 3 & power_found = 1
   let p1e_lead_max_ps = lead_max*1e12
   let latch_window_ns = window*1e9
   let complement_skew_ps = skew*1e12
+  let gap_to_p1_ps = gap_to_p1*1e12
+  let gap_to_p2_ps = gap_to_p2*1e12
   echo "nonoverlap_ps = $&nonoverlap_ps"
+  echo "gap_to_p1_ps = $&gap_to_p1_ps"
+  echo "gap_to_p2_ps = $&gap_to_p2_ps"
   echo "p1e_lead_min_ps = $&p1e_lead_min_ps"
   echo "p1e_lead_max_ps = $&p1e_lead_max_ps"
   echo "latch_window_ns = $&latch_window_ns"

@@ -25,11 +25,9 @@ rplus sp inp 3.5k
 rminus sn inn 3.5k
 
 * LATCH AND LOAD
-xdut inp inn lclk q qb done doneb avdd 0 lofaz_latch
+xdut inp inn lclk q qb avdd 0 lofaz_latch
 cq q 0 25f
 cqb qb 0 25f
-cdone done 0 4f                              ; restore switch gates
-cdoneb doneb 0 4f
 
 .control
 save v(lclk) v(q) v(qb) v(inp) v(inn) v(sp) v(sn) i(vlatch)

@@ -39,13 +39,11 @@ cwn gn 0 2f
 xpre gp gn dp dn nbias avdd 0 lofaz_preamp
 xfp fp gp p1 p1b avdd 0 lofaz_switch wn=1u wp=6u
 xfn fn gn p1 p1b avdd 0 lofaz_switch wn=1u wp=6u
-xrsp fp gp done doneb avdd 0 lofaz_switch wn=0.5u wp=1u
-xrsn fn gn done doneb avdd 0 lofaz_switch wn=0.5u wp=1u
 
 * LATCH LOAD IN RESET
 * lclk is low for the loop analysis, then one latch cycle gives the reset kick
 vlclk lclk 0 PULSE(0 {vdd} 1n 50p 50p 1n 20n)
-xlatch dp dn lclk q qb done doneb avdd 0 lofaz_latch
+xlatch dp dn lclk q qb avdd 0 lofaz_latch
 cq q 0 20f
 cqb qb 0 22f                                  ; slight imbalance, so the latch decides
 cwdp dp 0 3f

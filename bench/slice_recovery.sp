@@ -23,19 +23,19 @@ rtaphigh taphigh_s taphigh 25
 
 * INPUTS
 * the input steps during p2 of the third sample
-vs1 in1_s 0 PWL(0 0.85 10.6n 0.85 10.7n 0.38125)
+vs1 in1_s 0 DC 0.85 PWL(0 0.85 10.6n 0.85 10.7n 0.38125)
 rs1 in1_s in1 50
-vs2 in2_s 0 PWL(0 0.38125 10.6n 0.38125 10.7n 0.38125)
+vs2 in2_s 0 DC 0.38125 PWL(0 0.38125 10.6n 0.38125 10.7n 0.38125)
 rs2 in2_s in2 50
-vs3 in3_s 0 PWL(0 0.35 10.6n 0.35 10.7n 0.6)
+vs3 in3_s 0 DC 0.35 PWL(0 0.35 10.6n 0.35 10.7n 0.6)
 rs3 in3_s in3 50
-vs4 in4_s 0 PWL(0 0.85 10.6n 0.85 10.7n 0.6)
+vs4 in4_s 0 DC 0.85 PWL(0 0.85 10.6n 0.85 10.7n 0.6)
 rs4 in4_s in4 50
-vs5 in5_s 0 PWL(0 0.6 10.6n 0.6 10.7n 0.6)
+vs5 in5_s 0 DC 0.6 PWL(0 0.6 10.6n 0.6 10.7n 0.6)
 rs5 in5_s in5 50
-vs6 in6_s 0 PWL(0 0.35 10.6n 0.35 10.7n 0.81875)
+vs6 in6_s 0 DC 0.35 PWL(0 0.35 10.6n 0.35 10.7n 0.81875)
 rs6 in6_s in6 50
-vs7 in7_s 0 PWL(0 0.81875 10.6n 0.81875 10.7n 0.81875)
+vs7 in7_s 0 DC 0.81875 PWL(0 0.81875 10.6n 0.81875 10.7n 0.81875)
 rs7 in7_s in7 50
 
 * CLOCKS
@@ -90,24 +90,46 @@ let low = tap*0 - 0.25
 let high = tap*0 + 0.25
 let supply = 0
 let level = 0
-let trial = 0
-let vtest = 0
-let vprev = 0
 let index = 0
 let step = 0
 while step < 11
-  foreach k 1 2 3 4 5 6 7
-    let index = $k - 1
-    let trial = (low[index] + high[index])/2
-    let vtest = tap[index] + trial
-    let vprev = still[index]*vtest + (1 - still[index])*previous[index]
-    alter @vs$k[pwl] = [ 0 $&vprev 10.6n $&vprev 10.7n $&vtest ]
-  end
+  let trial = (low + high)/2
+  let vtest = tap + trial
+  let vprev = still*vtest + (1 - still)*previous
+  * alter takes no variable in a device name, so each source is written out. The operating
+  * point takes a source's dc value, not its value at time zero.
+  let after1 = vtest[0]
+  let before1 = vprev[0]
+  alter @vs1[pwl] = [ 0 $&before1 10.6n $&before1 10.7n $&after1 ]
+  alter @vs1[dc] = $&before1
+  let after2 = vtest[1]
+  let before2 = vprev[1]
+  alter @vs2[pwl] = [ 0 $&before2 10.6n $&before2 10.7n $&after2 ]
+  alter @vs2[dc] = $&before2
+  let after3 = vtest[2]
+  let before3 = vprev[2]
+  alter @vs3[pwl] = [ 0 $&before3 10.6n $&before3 10.7n $&after3 ]
+  alter @vs3[dc] = $&before3
+  let after4 = vtest[3]
+  let before4 = vprev[3]
+  alter @vs4[pwl] = [ 0 $&before4 10.6n $&before4 10.7n $&after4 ]
+  alter @vs4[dc] = $&before4
+  let after5 = vtest[4]
+  let before5 = vprev[4]
+  alter @vs5[pwl] = [ 0 $&before5 10.6n $&before5 10.7n $&after5 ]
+  alter @vs5[dc] = $&before5
+  let after6 = vtest[5]
+  let before6 = vprev[5]
+  alter @vs6[pwl] = [ 0 $&before6 10.6n $&before6 10.7n $&after6 ]
+  alter @vs6[dc] = $&before6
+  let after7 = vtest[6]
+  let before7 = vprev[6]
+  alter @vs7[pwl] = [ 0 $&before7 10.6n $&before7 10.7n $&after7 ]
+  alter @vs7[dc] = $&before7
   tran 20p 17.5n
   meas tran supply find v(avdd) at=17.4n
   foreach k 1 2 3 4 5 6 7
     let index = $k - 1
-    let trial = (low[index] + high[index])/2
     let level = -10
     meas tran level find v(t$k) at=17.4n
     if level lt -5
@@ -115,9 +137,9 @@ while step < 11
       quit 1
     end
     if level gt supply/2
-      let high[index] = trial
+      let high[index] = trial[index]
     else
-      let low[index] = trial
+      let low[index] = trial[index]
     end
   end
   let step = step + 1

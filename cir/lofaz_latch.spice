@@ -1,4 +1,4 @@
-.subckt lofaz_latch inp inn lclk q qb done doneb avdd vss
+.subckt lofaz_latch inp inn lclk q qb avdd vss
 * TAIL AND INPUT PAIR
 xm0 tail lclk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u         $ 3u saves 0.03 ns at ss_cold but adds 10 % kick
 xm1 xp inp tail vss sg13_lv_nmos w=10u l=0.2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ sweep point 10u/0.2u tail 2u, 23 mV: 0.80 ns at ss_cold; 2.8 mV a device
@@ -24,10 +24,4 @@ xbn sn on avdd vss sg13g2_buf_1
 xbp sp op avdd vss sg13g2_buf_1
 xnq q sn qb avdd vss sg13g2_nand2_2                                                             $ 25 fF of flip-flop and wire on q and qb
 xnqb qb sp q avdd vss sg13g2_nand2_2
-
-* DECIDED
-* done rises once one buffered output has come back high, so it stays low while a near-threshold
-* decision is still regenerating (both outputs first fall together), and falls when lclk resets the latch.
-xdone done sn sp avdd vss sg13g2_xor2_1
-xdoneb doneb sn sp avdd vss sg13g2_xnor2_1
 .ends

@@ -35,15 +35,8 @@ xfbn dn gn p1e p1eb avdd vss lofaz_switch wn=1u wp=6u
 cwdp dp vss 3f
 cwdn dn vss 3f
 
-* RESTORE
-* Closes once this slice's latch has decided and opens when lclk falls, about 0.7 ns before
-* the sampling instant at ss_cold, so the top plates start p1 near the auto-zero level and the
-* loop absorbs the switches' charge.
-xrsp dp gp done doneb avdd vss lofaz_switch wn=0.5u wp=1u
-xrsn dn gn done doneb avdd vss lofaz_switch wn=0.5u wp=1u
-
 * LATCH
 * t is high when vin is above ref: the Cp-side gate falls in p2 and its drain rises.
-xlatch dp dn lclk t tb done doneb avdd vss lofaz_latch
+xlatch dp dn lclk t tb avdd vss lofaz_latch
 cwtb tb vss 2f
 .ends
