@@ -17,8 +17,8 @@ xdut clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd 0 lofaz_clkgen
 
 * LOADS
 * switch gates and dummies of 15 slices (about 1.5 fF/um) with 90 fF of line
-cp1 p1 0 1530f
-cp1b p1b 0 1890f
+cp1 p1 0 810f
+cp1b p1b 0 990f
 cp2 p2 0 810f
 cp2b p2b 0 990f
 cp1e p1e 0 270f

@@ -22,11 +22,11 @@ vref ref_s 0 0.6
 rref ref_s ref 100                            ; Thevenin resistance of a mid-ladder tap
 
 * SLICE FRONT END
-xsi vin xp p1 p1b vin vin lofaz_switch wn=16u wp=32u
+xsi vin xp p1 p1b vin vin lofaz_switch wn=8u wp=16u
 xsrp ref xp p2 p2b ref ref lofaz_switch wn=8u wp=16u
-xsnp ref xn p1 p1b ref ref lofaz_switch wn=16u wp=32u
+xsnp ref xn p1 p1b ref ref lofaz_switch wn=8u wp=16u
 xsnn ref xn p2 p2b ref ref lofaz_switch wn=8u wp=16u
-xsdn vin xn 0 avdd vin vin lofaz_switch wn=16u wp=32u
+xsdn vin xn 0 avdd vin vin lofaz_switch wn=8u wp=16u
 xwells vin ref avdd 0 lofaz_slice_wells
 xcp1 gp xp cap_cmim w=7.1u l=7.1u
 xcp2 gp xp cap_cmim w=7.1u l=7.1u

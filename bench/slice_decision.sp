@@ -25,8 +25,8 @@ vclk clk_s 0 PULSE({dvdd} 0 {period/2} 50p 50p {period/2 - 50p} {period})
 rclk clk_s clk 50
 xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd 0 lofaz_clkgen
 * the fourteen other slices on the phase lines
-cp1 p1 0 1430f
-cp1b p1b 0 1770f
+cp1 p1 0 760f
+cp1b p1b 0 930f
 cp1e p1e 0 250f
 cp1eb p1eb 0 360f
 cp2 p2 0 760f

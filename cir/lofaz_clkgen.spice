@@ -17,7 +17,7 @@ xp1eonn p1e_on_n p2b clk_p dvdd vss sg13g2_nand2_2 $ p2b on the pin next to the 
 
 * P1 REQUEST
 * One more stage than p1e, and the heavier p1 load, give the 78 ps lead of p1 over p1e at tt.
-xp1on p1_on p1e_on_n dvdd vss sg13g2_inv_4         $ its size trims the lead
+xp1on p1_on p1e_on_n dvdd vss sg13g2_inv_2         $ its size trims the lead
 xp1onn p1_on_n p1e_on dvdd vss sg13g2_inv_4        $ stronger than xp1on, for the heavier p1b side
 
 * P2 REQUEST
@@ -34,18 +34,12 @@ xp1ebo1 p1eb p1eb_a dvdd vss sg13g2_inv_8          $ 390 fF, 16x in all
 xp1ebo2 p1eb p1eb_a dvdd vss sg13g2_inv_8
 
 * P1 DRIVERS
-xp1a1 p1_a p1_on dvdd vss sg13g2_inv_8
-xp1a2 p1_a p1_on dvdd vss sg13g2_inv_8
-xp1o1 p1 p1_a dvdd vss sg13g2_inv_16               $ 1.5 pF of switch gates, 64x in all
+xp1a p1_a p1_on dvdd vss sg13g2_inv_8
+xp1o1 p1 p1_a dvdd vss sg13g2_inv_16               $ 0.8 pF of switch gates, 32x in all
 xp1o2 p1 p1_a dvdd vss sg13g2_inv_16               $ keeps the p1e lead under 150 ps at ss_cold
-xp1o3 p1 p1_a dvdd vss sg13g2_inv_16
-xp1o4 p1 p1_a dvdd vss sg13g2_inv_16
-xp1ba1 p1b_a p1_on_n dvdd vss sg13g2_inv_4         $ fanout 8, slows p1b towards p1
-xp1ba2 p1b_a p1_on_n dvdd vss sg13g2_inv_4
-xp1bo1 p1b p1b_a dvdd vss sg13g2_inv_16            $ 1.9 pF, 64x in all
+xp1ba p1b_a p1_on_n dvdd vss sg13g2_inv_4          $ fanout 8, slows p1b towards p1
+xp1bo1 p1b p1b_a dvdd vss sg13g2_inv_16            $ 1 pF, 32x in all
 xp1bo2 p1b p1b_a dvdd vss sg13g2_inv_16
-xp1bo3 p1b p1b_a dvdd vss sg13g2_inv_16
-xp1bo4 p1b p1b_a dvdd vss sg13g2_inv_16
 
 * P2 DRIVERS
 xp2a p2_a p2_on dvdd vss sg13g2_inv_4

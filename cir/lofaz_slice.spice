@@ -6,15 +6,15 @@
 * (vin and ref) are instanced one level up, in lofaz_slice_wells.
 * Cn goes through the same pair of gates as Cp, both from the tap, so charge injection and
 * kickback are common mode.
-xsip vin xp p1 p1b vin vin lofaz_switch wn=16u wp=32u          $ twice the first cut once the body effect is gone
+xsip vin xp p1 p1b vin vin lofaz_switch wn=8u wp=16u
 xsrp ref xp p2 p2b ref ref lofaz_switch wn=8u wp=16u
-xsin ref xn p1 p1b ref ref lofaz_switch wn=16u wp=32u          $ matches the input gate
+xsin ref xn p1 p1b ref ref lofaz_switch wn=8u wp=16u
 xsrn ref xn p2 p2b ref ref lofaz_switch wn=8u wp=16u
 
 * REPLICA
 * Never closed. The open input gate's junctions on xp face the vin wells in p2, and this gate
 * puts the same junctions from xn to vin, so the coupling from vin in p2 is common mode.
-xsdn vin xn vss avdd vin vin lofaz_switch wn=16u wp=32u
+xsdn vin xn vss avdd vin vin lofaz_switch wn=8u wp=16u
 
 * OFFSET-STORAGE CAPACITORS
 * two 7.1 x 7.1 um units each, 151 fF against about 100 fF of preamp input with its Miller
