@@ -6,15 +6,15 @@
 * (vin and ref) are instanced one level up, in lofaz_slice_wells.
 * Cn goes through the same pair of gates as Cp, both from the tap, so charge injection and
 * kickback are common mode.
-xsip vin xp p1 p1b vin vin lofaz_switch wn=16u wp=32u          $ twice the first cut once the body effect is gone
+xsip vin xp p1 p1b vin vin lofaz_switch wn=8u wp=16u
 xsrp ref xp p2 p2b ref ref lofaz_switch wn=8u wp=16u
-xsin ref xn p1 p1b ref ref lofaz_switch wn=16u wp=32u          $ matches the input gate
+xsin ref xn p1 p1b ref ref lofaz_switch wn=8u wp=16u
 xsrn ref xn p2 p2b ref ref lofaz_switch wn=8u wp=16u
 
 * REPLICA
 * Never closed. The open input gate's junctions on xp face the vin wells in p2, and this gate
 * puts the same junctions from xn to vin, so the coupling from vin in p2 is common mode.
-xsdn vin xn vss avdd vin vin lofaz_switch wn=16u wp=32u
+xsdn vin xn vss avdd vin vin lofaz_switch wn=8u wp=16u
 
 * OFFSET-STORAGE CAPACITORS
 * two 7.1 x 7.1 um units each, 151 fF against about 100 fF of preamp input with its Miller
@@ -29,14 +29,7 @@ xpre gp gn dp dn nbias avdd vss lofaz_preamp
 xfbp dp gp p1e p1eb avdd vss lofaz_switch wn=1u wp=6u
 xfbn dn gn p1e p1eb avdd vss lofaz_switch wn=1u wp=6u
 
-* RESTORE
-* Closes once this slice's latch has decided and opens when lclk falls, about 0.7 ns before
-* the sampling instant at ss_cold, so the top plates start p1 near the auto-zero level and the
-* loop absorbs the switches' charge.
-xrsp dp gp done doneb avdd vss lofaz_switch wn=0.5u wp=1u
-xrsn dn gn done doneb avdd vss lofaz_switch wn=0.5u wp=1u
-
 * LATCH
 * t is high when vin is above ref: the Cp-side gate falls in p2 and its drain rises.
-xlatch dp dn lclk t tb done doneb avdd vss lofaz_latch
+xlatch dp dn lclk t tb avdd vss lofaz_latch
 .ends

@@ -14,10 +14,9 @@ OUT = ROOT / "build" / "layout"
 PCELL_SCRIPT = Path(__file__).resolve().parent / "pcell.py"
 
 # DEVICE SIZES (um), as in cir/lofaz_slice.spice and its subcircuits
-INPUT_GATE = (16, 32)        # xsip, xsin, replica xsdn: wn, wp
+INPUT_GATE = (8, 16)         # xsip, xsin, replica xsdn: wn, wp
 REFERENCE_GATE = (8, 16)     # xsrp, xsrn
 FEEDBACK_GATE = (1, 6)       # xfbp, xfbn
-RESTORE_GATE = (0.5, 1)      # xrsp, xrsn
 SWITCH_L = 0.13
 PAIR_W, PAIR_L, PAIR_FINGERS = 20, 0.2, 4        # preamp xm1, xm2, per device
 TAIL_W, TAIL_L, TAIL_FINGERS = 30, 1, 15         # preamp xmt
@@ -28,11 +27,11 @@ LATCH_PAIR = (10, 0.2)                           # xm1, xm2
 LATCH_CROSS_N = (2, 0.3)                         # xm3, xm4
 LATCH_CROSS_P = (2.5, 0.13)                      # xm5, xm6
 LATCH_RESET = (0.5, 0.13)                        # xm7 to xm10
-WELL_VIN = (9, 12)                               # isolbox w, l of the input gate and replica
-WELL_REF = (9, 16)                               # isolbox w, l of the tap's three gates
+WELL_VIN = (8, 10)                               # isolbox w, l of the input gate and replica
+WELL_REF = (8, 14)                               # isolbox w, l of the tap's three gates
 
 PORTS = ["vin", "ref", "p1", "p1b", "p1e", "p1eb", "p2", "p2b", "lclk", "nbias", "t", "avdd", "vss"]
-LABELLED = PORTS + ["xp", "xn", "gp", "gn", "dp", "dn", "done", "doneb", "tb"]
+LABELLED = PORTS + ["xp", "xn", "gp", "gn", "dp", "dn", "tb"]
 
 # LAYERS (layer, datatype)
 ACTIV, GATPOLY, CONT, NSD, PSD = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0)
@@ -357,14 +356,14 @@ def pmos_group(x0, y0, devices):
 # INPUT GATE AND REPLICA, BODIES ON VIN
 wn, wp = INPUT_GATE
 ix0, iy0, ix1, iy1 = isolbox(x, ROW, WELL_VIN)
-nmos_group(ix0 + 0.7, iy0 + 1.3, [(wn, "vin", "xp", "p1", "p1b"), (wn, "vin", "xn", "vss", "avdd")])
+nmos_group(ix0 + 0.7, iy0 + 0.95, [(wn, "vin", "xp", "p1", "p1b"), (wn, "vin", "xn", "vss", "avdd")])
 pmos_group(x + 1.0, ROW + WELL_VIN[0] + 4.2, [(wp, "vin", "xp", "p1b", "p1"), (wp, "vin", "xn", "avdd", "vss")])
 x += WELL_VIN[1] + 3.4
 
 # GATES OF THE TAP, BODIES ON REF
 wr, wrp = REFERENCE_GATE
 rx0, ry0, rx1, ry1 = isolbox(x, ROW, WELL_REF)
-nmos_group(rx0 + 0.7, ry0 + 1.3, [(wn, "ref", "xn", "p1", "p1b"), (wr, "ref", "xp", "p2", "p2b"),
+nmos_group(rx0 + 0.7, ry0 + 0.95, [(wn, "ref", "xn", "p1", "p1b"), (wr, "ref", "xp", "p2", "p2b"),
                                  (wr, "ref", "xn", "p2", "p2b")])
 pmos_group(x + 1.0, ROW + WELL_REF[0] + 4.2, [(wp, "ref", "xn", "p1b", "p1"), (wrp, "ref", "xp", "p2b", "p2"),
                                              (wrp, "ref", "xn", "p2b", "p2")])
@@ -383,20 +382,17 @@ transistor("nmos", x, ROW + 4.6, PAIR_L, pair_finger,
             "xpre_tail", "xpre_tail"],
            [D, A, A, B, B, B, B, A, A, D])
 
-# FEEDBACK AND RESTORE GATES
+# FEEDBACK GATES
 fn, fp = FEEDBACK_GATE
-rn, rp = RESTORE_GATE
 xs = x + 8.0
 for d, g in (("dp", "gp"), ("dn", "gn")):
     xs = small_switch("nmos", xs, ROW + 6.0, fn, d, g, "p1e", "p1eb") + 5.0
-    xs = small_switch("nmos", xs, ROW + 6.0, rn, d, g, "done", "doneb") + 5.0
 xs = x + 8.0
 well = xs - 1.0
 tap(xs, ROW + 10.5, xs + 0.3, ROW + 13.5, kind="n", net="avdd")
 xs += 0.9
 for d, g in (("dp", "gp"), ("dn", "gn")):
     xs = switch("pmos", xs, ROW + 10.0, fp, fp / 2, d, g, "p1eb", "p1e") + 5.0
-    xs = small_switch("pmos", xs, ROW + 10.0, rp, d, g, "doneb", "done") + 5.0
 tap(xs, ROW + 10.5, xs + 0.3, ROW + 13.5, kind="n", net="avdd")
 box(NWELL, well, ROW + 7.6, xs + 1.3, ROW + 14.3)
 xs += 1.0
@@ -481,9 +477,7 @@ gap = 1.5
 x = stdcell("sg13g2_buf_1", x, cells_y, {"A": "xlatch_on", "X": "xlatch_sn", **power}) + gap
 x = stdcell("sg13g2_buf_1", x, cells_y, {"A": "xlatch_op", "X": "xlatch_sp"}) + gap
 x = stdcell("sg13g2_nand2_2", x, cells_y, {"Y": "t", "A": "xlatch_sn", "B": "tb"}) + gap
-x = stdcell("sg13g2_nand2_2", x, cells_y, {"Y": "tb", "A": "xlatch_sp", "B": "t"}) + gap
-x = stdcell("sg13g2_xor2_1", x, cells_y, {"X": "done", "A": "xlatch_sn", "B": "xlatch_sp"}) + gap
-x = stdcell("sg13g2_xnor2_1", x, cells_y, {"Y": "doneb", "A": "xlatch_sn", "B": "xlatch_sp"})
+x = stdcell("sg13g2_nand2_2", x, cells_y, {"Y": "tb", "A": "xlatch_sp", "B": "t"})
 # the cells stand apart to leave riser columns between them; rails and well bridge the gaps
 box(METAL[1], row_start, cells_y - 0.22, x, cells_y + 0.22)
 box(METAL[1], row_start, cells_y + 3.56, x, cells_y + 4.0)
