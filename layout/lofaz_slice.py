@@ -250,7 +250,8 @@ def transistor(kind, x, y, l, finger, strips, gates, below=False, ties=(), level
             box(VIA[1], mx - 0.095, sy - 0.095, mx + 0.095, sy + 0.095)
         sx0, sx1 = min(xs) - 0.25, max(xs) + 0.25
         if sx1 - sx0 < 0.9:
-            if order % 2:
+            # short straps grow away from the middle of the device, so mirrored nets stay mirrored
+            if sum(xs) / len(xs) > x + (metal1[0][0] + metal1[-1][1]) / 2:
                 sx1 = sx0 + 0.9
             else:
                 sx0 = sx1 - 0.9
@@ -415,8 +416,12 @@ latch = x
 wt, lt = LATCH_TAIL
 x = transistor("nmos", x, ROW + 1.5, lt, wt, ["xlatch_tail", "vss"], [("lclk", "t")]) + 7.0
 wi, li = LATCH_PAIR
-x = transistor("nmos", x, ROW + 1.5, li, wi / 2, ["xlatch_xp", "xlatch_tail", "xlatch_xn", "xlatch_tail", "xlatch_xp"],
-               [("dp", "t"), ("dn", "b"), ("dn", "b"), ("dp", "t")]) + 7.0
+# A A B B B B A A: each drain diffusion is shared by two fingers of its own device, so both
+# drains carry the same junction
+x = transistor("nmos", x, ROW + 1.5, li, wi / 4,
+               ["xlatch_tail", "xlatch_xp", "xlatch_tail", "xlatch_xn", "xlatch_tail", "xlatch_xn", "xlatch_tail",
+                "xlatch_xp", "xlatch_tail"],
+               [("dp", "t")] * 2 + [("dn", "b")] * 4 + [("dp", "t")] * 2) + 7.0
 wc, lc = LATCH_CROSS_N
 x = transistor("nmos", x, ROW + 1.5, lc, wc, ["xlatch_on", "xlatch_xp"], [("xlatch_op", "t")]) + 7.0
 x = transistor("nmos", x, ROW + 1.5, lc, wc, ["xlatch_op", "xlatch_xn"], [("xlatch_on", "t")]) + 7.0
@@ -425,15 +430,17 @@ latch_end = x
 # pmos row in one avdd well: cross-coupled pair and the four reset devices
 x = latch
 tap(x, ROW + 11.0, x + 0.3, ROW + 13.5, kind="n", net="avdd")
-x += 0.9
+x += 3.0
 wp5, lp5 = LATCH_CROSS_P
 x = transistor("pmos", x, ROW + 11.0, lp5, wp5, ["xlatch_on", "avdd", "xlatch_op"],
-               [("xlatch_op", "t"), ("xlatch_on", "b")]) + 7.0
+               [("xlatch_op", "t"), ("xlatch_on", "b")], levels={"xlatch_on": 0, "xlatch_op": 0, "avdd": 1}) + 7.0
 wr7, lr7 = LATCH_RESET
-x = transistor("pmos", x, ROW + 11.0, lr7, wr7, ["xlatch_on", "avdd", "xlatch_op"], [("lclk", "t")] * 2,
-               below=True) + 7.0
-x = transistor("pmos", x, ROW + 11.0, lr7, wr7, ["xlatch_xp", "avdd", "xlatch_xn"], [("lclk", "t")] * 2,
-               below=True) + 7.0
+# reset devices in mirrored pairs, so each inner node has the same strap
+for left, right in (("xlatch_on", "xlatch_op"), ("xlatch_xp", "xlatch_xn")):
+    x = transistor("pmos", x, ROW + 11.0, lr7, wr7, [left, "avdd"], [("lclk", "t")], below=True,
+                   levels={left: 0, "avdd": 1}) + 1.5
+    x = transistor("pmos", x, ROW + 11.0, lr7, wr7, ["avdd", right], [("lclk", "t")], below=True,
+                   levels={right: 0, "avdd": 1}) + 7.0
 tap(x, ROW + 11.0, x + 0.3, ROW + 13.5, kind="n", net="avdd")
 box(NWELL, latch - 0.6, ROW + 7.9, x + 1.2, ROW + 14.8)
 x += 1.0
@@ -635,6 +642,9 @@ def route(fixed):
         box(METAL[4], lo + 0.6, sy - TRACK_W / 2, hi - 0.6, sy + TRACK_W / 2)
         landed.setdefault("vss", []).append(column)
 
+    for first, second in PAIRS:
+        both = landed.get(first, []) + landed.get(second, [])
+        landed[first] = landed[second] = sorted(set(landed[first]) | {min(both), max(both)})
     for net, index in assignment.items():
         ty = track_y(index)
         xs = landed.get(net, []) + drops.get(net, [])
