@@ -21,8 +21,10 @@ vrefn vrn_s 0 0.35
 rrn vrn_s vrn 2
 crn vrn 0 50p
 ibias avdd ibias 20u
-* a starting guess for the bias diode at the slow cold corner
-.nodeset v(ibias)=0.5
+* starting guesses for the bias diode and for the nodes of the isolated p-wells, without which
+* the operating point fails at ss_cold and at ss_hot (the isolbox diodes)
+.nodeset v(ibias)=0.5 v(vin)=0.33
+.nodeset v(xdut.ref1)=0.38125 v(xdut.ref2)=0.4125 v(xdut.ref3)=0.44375 v(xdut.ref4)=0.475 v(xdut.ref5)=0.50625 v(xdut.ref6)=0.5375 v(xdut.ref7)=0.56875 v(xdut.ref8)=0.6 v(xdut.ref9)=0.63125 v(xdut.ref10)=0.6625 v(xdut.ref11)=0.69375 v(xdut.ref12)=0.725 v(xdut.ref13)=0.75625 v(xdut.ref14)=0.7875 v(xdut.ref15)=0.81875
 
 * INPUT RAMP
 * 17 LSB over the 128 counted samples, centred on the full scale, through 50 ohm

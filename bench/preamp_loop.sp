@@ -6,8 +6,9 @@ Lofaz preamp auto-zero loop
 vavdd avdd 0 {vdd}
 ibias avdd ibias 20u
 xbias ibias nbias 0 lofaz_bias
-* a starting guess for the diode, without which a few mismatch samples at ss_cold find no operating point
-.nodeset v(ibias)=0.5 v(nbias)=0.5
+* starting guesses for the bias diode and for the nodes of the isolated p-wells, without which
+* the operating point fails at ss_cold (a few mismatch samples) and at ss_hot (the isolbox diodes)
+.nodeset v(ibias)=0.5 v(nbias)=0.5 v(vin)=0.6 v(ref)=0.6
 
 * PHASE 1 LEVELS
 vp1 p1 0 {vdd}

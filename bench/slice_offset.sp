@@ -11,8 +11,9 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 ibias avdd ibias 20u
 xbias ibias nbias 0 lofaz_bias
-* a starting guess for the diode, without which a few mismatch samples at ss_cold find no operating point
-.nodeset v(ibias)=0.5 v(nbias)=0.5
+* starting guesses for the bias diode and for the nodes of the isolated p-wells, without which
+* the operating point fails at ss_cold (a few mismatch samples) and at ss_hot (the isolbox diodes)
+.nodeset v(ibias)=0.5 v(nbias)=0.5 v(vin)={vtap} v(ref)={vtap}
 * Newton from the guess alone still failed for one sample, so the solver goes straight to gmin stepping
 .option noopiter
 vtap tap_s 0 {vtap}

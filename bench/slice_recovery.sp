@@ -1,7 +1,7 @@
 Lofaz slice recovery from a full-scale step
 * Seven slices find their thresholds together. Slices 1, 3, 4 and 6 see the far end of the
 * range for three samples before the searched one, and slices 2, 5 and 7 see the searched
-* input throughout. The searches move the input sources with alter and no reset.
+* input throughout. The searches move the input sources with alterparam and reset.
 .param period = 4n
 
 * SUPPLIES AND BIAS
@@ -9,8 +9,10 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 ibias avdd ibias 20u
 xbias ibias nbias 0 lofaz_bias
-* a starting guess for the diode, without which a few mismatch samples at ss_cold find no operating point
-.nodeset v(ibias)=0.5 v(nbias)=0.5
+* starting guesses for the bias diode and for the nodes of the isolated p-wells, without which
+* the operating point fails at ss_cold (a few mismatch samples) and at ss_hot (the isolbox diodes)
+.nodeset v(ibias)=0.5 v(nbias)=0.5 v(taplow)=0.38125 v(tapmid)=0.6 v(taphigh)=0.81875
+.nodeset v(in1)={before1} v(in2)={before2} v(in3)={before3} v(in4)={before4} v(in5)={before5} v(in6)={before6} v(in7)={before7}
 
 * TAPS
 * ref1, ref8 and ref15, each through its own Thevenin resistance in the ladder (25 ohm segments, 2 ohm ends)
@@ -22,20 +24,22 @@ vtaphigh taphigh_s 0 0.81875
 rtaphigh taphigh_s taphigh 25
 
 * INPUTS
+* searched inputs, moved by alterparam
+.param before1=0.85 after1=0.38125 before2=0.38125 after2=0.38125 before3=0.35 after3=0.6 before4=0.85 after4=0.6 before5=0.6 after5=0.6 before6=0.35 after6=0.81875 before7=0.81875 after7=0.81875
 * the input steps during p2 of the third sample
-vs1 in1_s 0 DC 0.85 PWL(0 0.85 10.6n 0.85 10.7n 0.38125)
+vs1 in1_s 0 DC {before1} PWL(0 {before1} 10.6n {before1} 10.7n {after1})
 rs1 in1_s in1 50
-vs2 in2_s 0 DC 0.38125 PWL(0 0.38125 10.6n 0.38125 10.7n 0.38125)
+vs2 in2_s 0 DC {before2} PWL(0 {before2} 10.6n {before2} 10.7n {after2})
 rs2 in2_s in2 50
-vs3 in3_s 0 DC 0.35 PWL(0 0.35 10.6n 0.35 10.7n 0.6)
+vs3 in3_s 0 DC {before3} PWL(0 {before3} 10.6n {before3} 10.7n {after3})
 rs3 in3_s in3 50
-vs4 in4_s 0 DC 0.85 PWL(0 0.85 10.6n 0.85 10.7n 0.6)
+vs4 in4_s 0 DC {before4} PWL(0 {before4} 10.6n {before4} 10.7n {after4})
 rs4 in4_s in4 50
-vs5 in5_s 0 DC 0.6 PWL(0 0.6 10.6n 0.6 10.7n 0.6)
+vs5 in5_s 0 DC {before5} PWL(0 {before5} 10.6n {before5} 10.7n {after5})
 rs5 in5_s in5 50
-vs6 in6_s 0 DC 0.35 PWL(0 0.35 10.6n 0.35 10.7n 0.81875)
+vs6 in6_s 0 DC {before6} PWL(0 {before6} 10.6n {before6} 10.7n {after6})
 rs6 in6_s in6 50
-vs7 in7_s 0 DC 0.81875 PWL(0 0.81875 10.6n 0.81875 10.7n 0.81875)
+vs7 in7_s 0 DC {before7} PWL(0 {before7} 10.6n {before7} 10.7n {after7})
 rs7 in7_s in7 50
 
 * CLOCKS
@@ -96,36 +100,37 @@ while step < 11
   let trial = (low + high)/2
   let vtest = tap + trial
   let vprev = still*vtest + (1 - still)*previous
-  * alter takes no variable in a device name, so each source is written out. The operating
-  * point takes a source's dc value, not its value at time zero.
   let after1 = vtest[0]
   let before1 = vprev[0]
-  alter @vs1[pwl] = [ 0 $&before1 10.6n $&before1 10.7n $&after1 ]
-  alter @vs1[dc] = $&before1
+  alterparam before1 = $&before1
+  alterparam after1 = $&after1
   let after2 = vtest[1]
   let before2 = vprev[1]
-  alter @vs2[pwl] = [ 0 $&before2 10.6n $&before2 10.7n $&after2 ]
-  alter @vs2[dc] = $&before2
+  alterparam before2 = $&before2
+  alterparam after2 = $&after2
   let after3 = vtest[2]
   let before3 = vprev[2]
-  alter @vs3[pwl] = [ 0 $&before3 10.6n $&before3 10.7n $&after3 ]
-  alter @vs3[dc] = $&before3
+  alterparam before3 = $&before3
+  alterparam after3 = $&after3
   let after4 = vtest[3]
   let before4 = vprev[3]
-  alter @vs4[pwl] = [ 0 $&before4 10.6n $&before4 10.7n $&after4 ]
-  alter @vs4[dc] = $&before4
+  alterparam before4 = $&before4
+  alterparam after4 = $&after4
   let after5 = vtest[4]
   let before5 = vprev[4]
-  alter @vs5[pwl] = [ 0 $&before5 10.6n $&before5 10.7n $&after5 ]
-  alter @vs5[dc] = $&before5
+  alterparam before5 = $&before5
+  alterparam after5 = $&after5
   let after6 = vtest[5]
   let before6 = vprev[5]
-  alter @vs6[pwl] = [ 0 $&before6 10.6n $&before6 10.7n $&after6 ]
-  alter @vs6[dc] = $&before6
+  alterparam before6 = $&before6
+  alterparam after6 = $&after6
   let after7 = vtest[6]
   let before7 = vprev[6]
-  alter @vs7[pwl] = [ 0 $&before7 10.6n $&before7 10.7n $&after7 ]
-  alter @vs7[dc] = $&before7
+  alterparam before7 = $&before7
+  alterparam after7 = $&after7
+  * A fresh operating point for every trial: one started from the last transient can fail
+  * with the isolbox diodes at ss_hot.
+  reset
   tran 20p 17.5n
   meas tran supply find v(avdd) at=17.4n
   foreach k 1 2 3 4 5 6 7
