@@ -34,12 +34,12 @@ PORTS = ["vin", "ref", "p1", "p1b", "p1e", "p1eb", "p2", "p2b", "lclk", "nbias",
 LABELLED = PORTS + ["xp", "xn", "gp", "gn", "dp", "dn", "tb"]
 
 # LAYERS (layer, datatype)
-ACTIV, GATPOLY, CONT, NSD, PSD = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0)
+ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
 NWELL, NBULAY = (31, 0), (32, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}    # 6 is TopMetal1
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-PIN = {3: (30, 2), 4: (50, 2)}
-TEXT = {3: (30, 25), 4: (50, 25)}
+METAL4_PIN, METAL4_TEXT = (50, 2), (50, 25)
+BOUNDARY = (189, 0)
 
 # ROUTING GRID
 RISER_W = 0.2          # Metal3 riser
@@ -127,7 +127,6 @@ requests = []          # (net, Metal2 rectangle, y, reach) of every pin
 drops = {}             # net -> x where a Metal5 island drops onto its track
 metal2 = []            # every Metal2 rectangle, for the clearance search
 straps = []            # (net, y, rectangle) of every device strap
-wires = {}             # net -> (metal level, rectangle), for the coupling report
 
 
 def metal2_free(rect, own=()):
@@ -136,10 +135,9 @@ def metal2_free(rect, own=()):
                for a0, b0, a1, b1 in metal2 if (a0, b0, a1, b1) not in own)
 
 
-def add_metal2(x0, y0, x1, y1, net=None):
+def add_metal2(x0, y0, x1, y1):
     rect = (round(min(x0, x1), 3), round(min(y0, y1), 3), round(max(x0, x1), 3), round(max(y0, y1), 3))
     metal2.append(rect)
-    wires.setdefault(net, []).append((2, rect))
     box(METAL[2], *rect)
     return rect
 
@@ -150,9 +148,9 @@ def strap(net, x0, x1, y):
         if other == net and abs(oy - y) < 1e-3 and -0.01 < x0 - old[2] < 2.0:
             bridge = (old[2], round(y - STRAP_W / 2, 3), round(x1, 3), round(y + STRAP_W / 2, 3))
             if metal2_free(bridge, own=[old]):
-                straps.append((net, y, add_metal2(*bridge, net=net)))
+                straps.append((net, y, add_metal2(*bridge)))
                 return
-    rect = add_metal2(x0, y - STRAP_W / 2, x1, y + STRAP_W / 2, net=net)
+    rect = add_metal2(x0, y - STRAP_W / 2, x1, y + STRAP_W / 2)
     straps.append((net, y, rect))
     requests.append((net, rect, y, 6.0))
 
@@ -172,7 +170,7 @@ def escape(net, x0, y0, x1, y1):
         for pad in pads:
             if metal2_free(pad):
                 box(VIA[1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-                requests.append((net, add_metal2(*pad, net=net), y, 4.0))
+                requests.append((net, add_metal2(*pad), y, 4.0))
                 return
     near = [r for r in metal2 if abs((r[0] + r[2]) / 2 - cx) < 1.5 and abs((r[1] + r[3]) / 2 - cy) < 1.5]
     sys.exit(f"lofaz_slice: no room on Metal2 over the {net} pin at {cx:.2f}, {cy:.2f} ({x0:.2f} {y0:.2f} {x1:.2f} {y1:.2f}), near {near}")
@@ -314,7 +312,6 @@ def substrate_row(x0, x1, y):
 
 ROW = 2.0
 x = 1.0
-right_edges = []
 
 
 def isolbox(x0, y0, size):
@@ -372,7 +369,6 @@ x += WELL_REF[1] + 2.0
 # PREAMP
 # The pair is one row of fingers, A A B B B B A A with a dummy at each end, so both devices share
 # one centroid. Each dummy's gate is tied to the tail diffusion beside it.
-preamp = x
 transistor("nmos", x, ROW + 1.0, TAIL_L, TAIL_W / TAIL_FINGERS,
            ["vss" if index % 2 == 0 else "xpre_tail" for index in range(TAIL_FINGERS + 1)],
            [("nbias", "t")] * TAIL_FINGERS)
@@ -580,8 +576,6 @@ def route(fixed):
                      if all(free(i + k, lo, hi) for k in range(-guard, len(nets) + guard))),
                     key=lambda i: abs(i - wanted))
         take(nets, index)
-    for net, index in sorted(assignment.items(), key=lambda item: item[1]):
-        print(f"  track {index:2d} {net:12s} {spans[net][0]:6.1f} {spans[net][1]:6.1f}", file=sys.stderr)
 
     # RISERS, LONGEST FIRST
     columns = []
@@ -612,14 +606,13 @@ def route(fixed):
                 break
             extension = (min(column - 0.2, x1), y - 0.15, max(column + 0.2, x0), y + 0.15)
             if metal2_free(extension, own=[rect]):
-                add_metal2(*extension, net=net)
+                add_metal2(*extension)
                 break
         else:
             sys.exit(f"lofaz_slice: no free riser for {net} near x {centre:.2f}, y {y:.2f} to {ty:.2f}")
         columns.append((column, lo, hi, net))
         box(VIA[2], column - 0.095, y - 0.095, column + 0.095, y + 0.095)
         box(METAL[3], column - RISER_W / 2, lo, column + RISER_W / 2, hi)
-        wires.setdefault(net, []).append((3, (column - RISER_W / 2, lo, column + RISER_W / 2, hi)))
         box(VIA[3], column - 0.095, ty - 0.095, column + 0.095, ty + 0.095)
         landed.setdefault(net, []).append(column)
 
@@ -652,39 +645,18 @@ def route(fixed):
         if x1 - x0 < 1.0:
             x1 = x0 + 1.0
         box(METAL[4], x0, ty - TRACK_W / 2, x1, ty + TRACK_W / 2)
-        wires.setdefault(net, []).append((4, (x0, ty - TRACK_W / 2, x1, ty + TRACK_W / 2)))
         for drop in drops.get(net, []):
             box(VIA[4], drop - 0.095, ty - 0.095, drop + 0.095, ty + 0.095)
         if net in LABELLED:
-            box(PIN[4], x0, ty - TRACK_W / 2, x1, ty + TRACK_W / 2)
-            top.add(gdstk.Label(net, (x0 + 0.2, ty), layer=TEXT[4][0], texttype=TEXT[4][1]))
+            box(METAL4_PIN, x0, ty - TRACK_W / 2, x1, ty + TRACK_W / 2)
+            top.add(gdstk.Label(net, (x0 + 0.2, ty), layer=METAL4_TEXT[0], texttype=METAL4_TEXT[1]))
     return max(max(assignment.values()), max(index for index, _, _ in shields))
 
 
 tracks = route({"gn": GN_TRACK, "gp": GP_TRACK, "xp": XP_TRACK, "xn": XN_TRACK})
 height = round(max(ROW + 23.5, TRACK_START + (tracks + 1) * TRACK_PITCH, cap_y + 11.5), 1)
-box((189, 0), 0, 0, width, height)
+box(BOUNDARY, 0, 0, width, height)
 print(f"lofaz_slice: {width} x {height} um, {tracks + 1} tracks, {len(requests)} risers")
-
-
-
-def coupling(first, second):
-    """Rough facing length and overlap between two nets' wires, to find asymmetric couplings."""
-    report = []
-    for level, (a0, b0, a1, b1) in wires.get(first, []):
-        for other, (c0, d0, c1, d1) in wires.get(second, []):
-            gap_x, gap_y = max(c0 - a1, a0 - c1), max(d0 - b1, b0 - d1)
-            if level == other and max(gap_x, gap_y) < 1.0 and min(gap_x, gap_y) < 0:
-                report.append((level, "beside", round(max(gap_x, gap_y), 2), (a0, b0, a1, b1), (c0, d0, c1, d1)))
-            if abs(level - other) == 1 and gap_x < 0 and gap_y < 0:
-                report.append((level, f"over {other}", round(gap_x * gap_y, 2), (a0, b0, a1, b1), (c0, d0, c1, d1)))
-    return report
-
-
-if len(sys.argv) == 3:
-    for line in coupling(*sys.argv[1:]):
-        print(line)
-    sys.exit()
 
 OUT.mkdir(parents=True, exist_ok=True)
 library.write_gds(str(OUT / "lofaz_slice.gds"))
