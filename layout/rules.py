@@ -36,7 +36,7 @@ def load(path, cell_name=None):
         tops = [cell for cell in library.cells if cell.name == cell_name]
     if len(tops) != 1:
         raise SystemExit(f"rules: {path} needs exactly one top cell, found {[c.name for c in tops]}")
-    return tops[0].copy(tops[0].name + "_flat").flatten()
+    return tops[0].copy(tops[0].name).flatten()
 
 
 def layer(cell, key):
@@ -90,14 +90,37 @@ def wide_spacing(cell, key, width, space, run):
     return found
 
 
+def check_ports(cell, netlist, name):
+    """The layout must carry a label for every port of the circuit's netlist, so that the figures
+    belong to that circuit."""
+    try:
+        text = open(netlist).read()
+    except OSError as error:
+        raise SystemExit(f"rules: cannot read {netlist}: {error}")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = [word for word in words[2:] if "=" not in word]
+            break
+    else:
+        raise SystemExit(f"rules: {netlist} holds no subcircuit {name}")
+    labels = {label.text for label in cell.labels}
+    missing = [port for port in ports if port not in labels]
+    if missing:
+        raise SystemExit(f"rules: the layout has no label for the ports {' '.join(missing)} of {name}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--cell")
+    parser.add_argument("--netlist", help="netlist whose subcircuit --cell the layout must match by its ports")
     args = parser.parse_args(argv)
     cell = load(args.gds, args.cell)
     if not cell.polygons:
         raise SystemExit(f"rules: {args.gds} holds no shapes")
+    if args.netlist:
+        check_ports(cell, args.netlist, cell.name)
 
     latchup_count = len(latchup(cell))
     wide_count = 0

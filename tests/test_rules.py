@@ -134,3 +134,25 @@ def test_empty_layout_fails(tmp_path):
     library.new_cell("case")
     library.write_gds(str(tmp_path / "empty.gds"))
     assert run(str(tmp_path / "empty.gds")).returncode != 0
+
+
+def labelled(tmp_path, names):
+    library = gdstk.Library()
+    cell = library.new_cell("block")
+    cell.add(gdstk.rectangle((0, 0), (5, 5), layer=50, datatype=0))
+    for index, name in enumerate(names):
+        cell.add(gdstk.Label(name, (index, 1), layer=50, texttype=25))
+    library.write_gds(str(tmp_path / "block.gds"))
+    (tmp_path / "block.spice").write_text(".subckt block a b vss\nr1 a b 1k\n.ends\n")
+    return run(str(tmp_path / "block.gds"), "--cell", "block", "--netlist", str(tmp_path / "block.spice"))
+
+
+def test_layout_with_every_port_labelled_is_measured(tmp_path):
+    result = labelled(tmp_path, ["a", "b", "vss"])
+    assert result.returncode == 0 and "lu_b_violations = 0" in result.stdout
+
+
+def test_layout_missing_a_port_label_fails(tmp_path):
+    result = labelled(tmp_path, ["a", "vss"])
+    assert result.returncode != 0
+    assert "violations" not in result.stdout

@@ -73,7 +73,9 @@ A alpha at tt falls from 2.4 to about 2.0 in `slice_decision`.
   Metal5 beside a line wider than 0.39 um, both over a common run above 1 um, 0.6 um where width
   and run pass 10 um, and 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um.
 
-The wide part of a shape is what survives an opening by the width. The run is the long side of
+The script also reads the extracted netlist and stops unless the layout labels every port of the
+slice, so its counts belong to the circuit being signed off. The wide part of a shape is what
+survives an opening by the width. The run is the long side of
 the overlap between the spacing halo of that part and another shape. The cases in
 `tests/test_rules.py` place violations and clean layouts on both sides of each limit.
 
