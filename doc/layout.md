@@ -57,10 +57,12 @@ We therefore keep these rules:
 | ss_cold | 0.869 ns |
 | ss_hot | 0.844 ns |
 | ff_cold | 0.315 ns |
-| ff_hot | 0.365 ns |
+| ff_hot | 0.364 ns |
 
-The extracted top plates carry about 18 fF each against the 2 fF estimated on the schematic, and
-A alpha at tt falls from 2.4 to about 2.0 in `slice_decision`.
+These figures come from the whole sign-off run of `signoff/lofaz_slice.toml`, which ended
+SIGNOFF PASS. Magic finds 258 fF of wiring in all. The extracted top plates carry about 18 fF
+each against the 2 fF estimated on the schematic, and A alpha at tt reads 2.29 in
+`slice_decision` where the schematic gives 2.56.
 
 ## Own rule script
 
