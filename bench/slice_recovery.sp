@@ -1,7 +1,7 @@
 Lofaz slice recovery from a full-scale step
 * Seven slices find their thresholds together. Slices 1, 3, 4 and 6 see the far end of the
 * range for three samples before the searched one, and slices 2, 5 and 7 see the searched
-* input throughout. The searches move the input sources with alterparam and reset.
+* input throughout. The searches move the input sources with alter and no reset.
 .param period = 4n
 
 * SUPPLIES AND BIAS
@@ -24,7 +24,7 @@ vtaphigh taphigh_s 0 0.81875
 rtaphigh taphigh_s taphigh 25
 
 * INPUTS
-* searched inputs, moved by alterparam
+* starting inputs, moved by alter
 .param before1=0.85 after1=0.38125 before2=0.38125 after2=0.38125 before3=0.35 after3=0.6 before4=0.85 after4=0.6 before5=0.6 after5=0.6 before6=0.35 after6=0.81875 before7=0.81875 after7=0.81875
 * the input steps during p2 of the third sample
 vs1 in1_s 0 DC {before1} PWL(0 {before1} 10.6n {before1} 10.7n {after1})
@@ -102,35 +102,32 @@ while step < 11
   let vprev = still*vtest + (1 - still)*previous
   let after1 = vtest[0]
   let before1 = vprev[0]
-  alterparam before1 = $&before1
-  alterparam after1 = $&after1
+  alter @vs1[pwl] = [ 0 $&before1 10.6n $&before1 10.7n $&after1 ]
+  alter @vs1[dc] = $&before1
   let after2 = vtest[1]
   let before2 = vprev[1]
-  alterparam before2 = $&before2
-  alterparam after2 = $&after2
+  alter @vs2[pwl] = [ 0 $&before2 10.6n $&before2 10.7n $&after2 ]
+  alter @vs2[dc] = $&before2
   let after3 = vtest[2]
   let before3 = vprev[2]
-  alterparam before3 = $&before3
-  alterparam after3 = $&after3
+  alter @vs3[pwl] = [ 0 $&before3 10.6n $&before3 10.7n $&after3 ]
+  alter @vs3[dc] = $&before3
   let after4 = vtest[3]
   let before4 = vprev[3]
-  alterparam before4 = $&before4
-  alterparam after4 = $&after4
+  alter @vs4[pwl] = [ 0 $&before4 10.6n $&before4 10.7n $&after4 ]
+  alter @vs4[dc] = $&before4
   let after5 = vtest[4]
   let before5 = vprev[4]
-  alterparam before5 = $&before5
-  alterparam after5 = $&after5
+  alter @vs5[pwl] = [ 0 $&before5 10.6n $&before5 10.7n $&after5 ]
+  alter @vs5[dc] = $&before5
   let after6 = vtest[5]
   let before6 = vprev[5]
-  alterparam before6 = $&before6
-  alterparam after6 = $&after6
+  alter @vs6[pwl] = [ 0 $&before6 10.6n $&before6 10.7n $&after6 ]
+  alter @vs6[dc] = $&before6
   let after7 = vtest[6]
   let before7 = vprev[6]
-  alterparam before7 = $&before7
-  alterparam after7 = $&after7
-  * A fresh operating point for every trial: one started from the last transient can fail
-  * with the isolbox diodes at ss_hot.
-  reset
+  alter @vs7[pwl] = [ 0 $&before7 10.6n $&before7 10.7n $&after7 ]
+  alter @vs7[dc] = $&before7
   tran 20p 17.5n
   meas tran supply find v(avdd) at=17.4n
   foreach k 1 2 3 4 5 6 7

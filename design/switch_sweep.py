@@ -16,11 +16,12 @@ OUT = ROOT / "build" / "design" / "switch"
 
 CORNERS = {"tt": ("mos_tt", 27, 1.2), "ss_cold": ("mos_ss", -40, 1.08), "ss_hot": ("mos_ss", 85, 1.08),
            "ff_cold": ("mos_ff", -40, 1.32), "ff_hot": ("mos_ff", 85, 1.32)}
-SIZES = {"input": (8.0, 16.0, "b"), "input_plain": (4.0, 8.0, "vdd"), "feedback": (1.0, 6.0, "vdd")}
+SIZES = {"input": (8.0, 16.0, "b", "b"), "first_cut": (8.0, 16.0, "b", "0"), "input_plain": (4.0, 8.0, "vdd", "0"),
+         "feedback": (1.0, 6.0, "vdd", "0")}
 LEVELS = np.round(np.arange(0.30, 1.101, 0.05), 3)
 
 
-def deck(section, temp, vdd, wn, wp, well):
+def deck(section, temp, vdd, wn, wp, nwell, pwell):
     return f"""switch resistance
 .lib {MODELS}/cornerMOSlv.lib {section}
 .include {ROOT}/cir/lofaz_switch.spice
@@ -28,9 +29,9 @@ def deck(section, temp, vdd, wn, wp, well):
 vdd vdd 0 {vdd}
 von on 0 {vdd}
 vonb onb 0 0
-xs a b on onb {well} vdd 0 lofaz_switch wn={wn}u wp={wp}u
+xs a b on onb {nwell} {pwell} lofaz_switch wn={wn}u wp={wp}u
 vprobe a b 0.01
-* the well sits on the driven side a, which is 10 mV from b
+* a well on the driven side a sits 10 mV from b
 vlevel b 0 0.5
 .control
 dc vlevel {LEVELS[0]} {LEVELS[-1]} 0.05
@@ -43,11 +44,11 @@ wrdata switch.dat i(vprobe)
 def main():
     print(f"{'corner':8} {'switch':9} " + " ".join(f"{level:6.2f}" for level in LEVELS))
     for corner, (section, temp, vdd) in CORNERS.items():
-        for name, (wn, wp, well) in SIZES.items():
+        for name, (wn, wp, nwell, pwell) in SIZES.items():
             folder = OUT / f"{corner}_{name}"
             folder.mkdir(parents=True, exist_ok=True)
             shutil.copy(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-            (folder / "switch.sp").write_text(deck(section, temp, vdd, wn, wp, well))
+            (folder / "switch.sp").write_text(deck(section, temp, vdd, wn, wp, nwell, pwell))
             env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
             run = subprocess.run(["ngspice", "-b", "switch.sp"], cwd=folder, env=env,
                                  capture_output=True, text=True)

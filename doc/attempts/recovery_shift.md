@@ -1,10 +1,14 @@
 # Attempts on the recovery shift
 
 The own row `recovery_shift` asks that a slice threshold moves by no more than 3.1 mV
-(0.1 LSB) when the three samples before it sat at the far end of the range. The bench is
-`slice_recovery` (schematic, seven slices on the second, seventh and fourteenth taps).
-Each figure below is the worst shift of the four stepped slices. The search spans
-+/-32 mV, so a figure of 32 mV means the stepped slice never left the previous decision.
+(0.1 LSB) when the three samples before it sat at the far end of the range. Attempts 1 to
+3 used the first `slice_recovery` bench (schematic, seven slices on the second, seventh and
+fourteenth taps, a search of +/-32 mV, so 32 mV meant that the stepped slice never left
+its previous decision). From attempt 4 on, the bench steps ref1, ref8 and ref15 from the far
+end of the range (0.469 V for ref1 and ref15, 0.25 V either way for ref8) through each
+tap's own Thevenin resistance and searches +/-0.25 V in eleven halvings. Each figure is
+the worst shift of the four stepped slices, from `signoff sim signoff/lofaz.toml
+slice_recovery --corner C` on the schematic.
 
 ## Mechanism
 
@@ -40,7 +44,7 @@ The feedback switch went from nmos 1 um and pmos 6 um to 4 um and 12 um. The fig
 6.5 mV (ss_hot) and 31.75 mV (ss_cold). The change was taken back, because it adds to Cin
 and so lowers alpha, for a gain that leaves the row unmet.
 
-## Where this leaves the row
+## Where the first cut left the row
 
 The best figure is 6.5 mV at ss_hot from attempt 3, and at ss_cold no attempt moved the
 stepped slice on the seventh tap off its previous decision. The series resistance of the
