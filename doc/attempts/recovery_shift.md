@@ -53,3 +53,61 @@ plate must be removed before p1. Candidates not yet tried are closing the feedba
 switches after the latch has decided, before p1, and a shorter compare phase in favour of
 p1. The row stays in `signoff/pending`, and the model's memory term, which would carry the
 shift into the Nyquist SNDR, is not built yet.
+
+## Attempt 4: isolated p-wells, doubled input gates, replica, restore switches
+
+Every bottom-plate gate got its nmos in an isolated p-well with the body on the driven
+side, as its pmos well already was. The input gate and Cn's p1 gate went to nmos 16 um and
+pmos 32 um, a never-closed replica of the input gate went from xn to vin, and each side got
+a 0.5 um and 1 um restore gate from drain to top plate, closed by XOR of the latch's
+buffered outputs. The p1 and p1b drivers were doubled to keep the p1e lead.
+
+| | ss_cold | ss_hot |
+|---|---|---|
+| Predicted (the plan's probe table: 10.5 mV for the first three changes, less with the restore) | about 5 mV | about 2 mV |
+| Measured | 55.7 mV | not run (operating point failed, `doc/failures/isolbox_operating_point.md`) |
+
+`slice_decision` at ss_cold no longer toggled in time (4.5 ns, A alpha read 0.04). We
+then probed the restore on single transients at ss_cold (the stepped ref8 slice of the
+bench, input at the tap), reading the difference of the charges stored on Cp and Cn at the
+sampling instant: 19.4 mV with no restore, 19.1, 16.4 and 14.2 mV with drain restore gates
+of 0.5/1, 2/8 and 4/16 um, and 19.5 and 19.3 mV with a gate between the two top plates of
+1/2 and 4/16 um. The restore buys little, and `doc/failures/wide_input_gates.md` shows that
+the doubled gates cost more than they gave.
+
+## Attempt 5: isolated p-wells and replica at the first cut's size, no restore
+
+The gates went back to nmos 8 um and pmos 16 um with both bodies on the driven side (1.6
+kohm at 0.55 V at ss_cold against 2.7 kohm, `design/switch_sweep.py`), the replica at the
+same size, and the restore gates and their XOR were removed.
+
+| | ss_cold | ss_hot |
+|---|---|---|
+| Predicted (probe table, isolated p-well alone; linear mode at ss_hot) | 21 mV | 7.5 mV |
+| Measured | 13.9 mV | 3.9 mV |
+
+The ss_hot prediction scales the first cut's 8.75 mV by the linear mode
+tau = Cp (R_in + Z) + C_xp R_in + Cin Z with Z = (R_L + R_fb)/(1 + A), which falls from
+0.58 to 0.54 ns with R_in at 0.6 V going from 0.78 to 0.64 kohm. The slice on ref8 stepped
+up from 0.35 V, split at the sampling instant of one transient at ss_cold (input at the
+tap, against the still slice), holds 8.9 mV: the lag of xp behind vin gives 8.1 mV, the
+tap side 2.5 mV of the opposite sign, and the top plates 3.0 mV. Its top plates still sit
+29 mV above the still slice's in common mode and fall at about 60 mV/ns, which drags both
+bottom plates through their gates.
+
+This is the design that stands.
+
+## Where this leaves the row
+
+The best figures are 13.9 mV at ss_cold and 3.9 mV at ss_hot. What is left at ss_cold is
+set by the common mode of the top plates. In p2 only Cp's bottom plate moves, so half of
+the top plate's excursion is common mode, and in p1 the loop can return it only through
+the feedback gates and the preamp loads, which have no gain for common mode:
+tau_cm = (R_L + R_fb)(Cp + Cin), about 6.8 kohm times 250 fF, or 1.7 ns, against the 1.6 ns
+read from the waveform and 1.42 ns from p1 rising to p1e falling at ss_cold (`clkgen_timing`). A restore through the preamp's own
+loads meets the same time constant, which is why attempt 4's restore bought little, and
+the 0.3 ns of dead time that the clock generator could give p1 would cut the remainder by
+about a sixth. The next candidate is a restore of both top plates to a low-impedance copy
+of the auto-zero level once the latch has decided, fed by one shared replica of the preamp
+half-circuit. It adds a bias line and a block, so it needs the plan's review first. The row
+stays in `signoff/pending`.
