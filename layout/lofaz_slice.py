@@ -74,8 +74,7 @@ KIT = kit_root()
 
 
 # PCELLS
-# KLayout writes each PCell into its own GDS, one PCell per run, since the kit's PCells are not
-# safe to evaluate together in one session.
+# KLayout writes each PCell into its own GDS, one PCell per run.
 
 pcell_cache = {}
 
@@ -407,7 +406,7 @@ for d in ("dp", "dn"):
 x += 1.0
 
 # LATCH
-# nmos row: tail, the interdigitated input pair A B B A, cross-coupled pair
+# nmos row: tail, input pair, cross-coupled pair
 latch = x
 wt, lt = LATCH_TAIL
 x = transistor("nmos", x, ROW + 1.5, lt, wt, ["xlatch_tail", "vss"], [("lclk", "t")]) + 7.0
@@ -494,8 +493,9 @@ substrate_row(0.5, width - 0.5, 0.4)
 # top plates (TopMetal1) join above and below the row and drop onto gp and gn.
 CAP_X, CAP_PITCH = 1.6, CAP_SIDE + 1.8
 GN_TRACK, GP_TRACK, XP_TRACK, XN_TRACK = 2, 21, 9, 12
-# nets whose neighbours in the channel stay empty: the top plates, the preamp outputs and the
-# latch's inner nodes, where a clock or a decision coupled to one side only shifts the threshold
+# nets shielded in the channel and kept clear of other risers: the top plates, the preamp outputs
+# and the latch's inner nodes, where a clock or a decision coupled to one side only shifts the
+# threshold
 QUIET = {"gp", "gn", "dp", "dn", "xlatch_on", "xlatch_op", "xlatch_xp", "xlatch_xn", "xlatch_sn", "xlatch_sp"}
 QUIET_PITCH = 0.9
 FAR = {"gp", "gn"}     # shielded one empty track away, to keep their capacitance down
