@@ -112,3 +112,99 @@ that covers it. Figures quoted below are schematic figures and name their bench.
        ``doc/attempts/recovery_shift.md``. The row is unmet and listed, and the model's
        memory term waits for the model.
      - Own row ``recovery_shift`` (pending)
+
+Review of the first cut
+-----------------------
+
+The first cut was read again as a designer would, and the revised plan by a reviewer who
+had no part in it. These findings follow, with the same columns. Figures are from the
+schematic unless they say extracted, and name their bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - After three samples at the far end of the range, a mid-range slice at ss_cold still
+       carries about 20 mV on its bottom plate at the sampling instant; its threshold moves
+       by 55 mV against 3.1 mV.
+     - Serious, held
+     - Every bottom-plate gate has both bodies on its driven side, its nmos in an isolated
+       p-well. ``slice_recovery`` reads 13.9 mV at ss_cold and 3.9 mV at ss_hot
+       (``doc/attempts/recovery_shift.md``, attempts 4 and 5). What is left is set by the
+       common-mode decay of the top plates, and the next candidate needs a review first.
+     - Own row ``recovery_shift`` (pending)
+   * - F2
+     - The plan's estimate of the p1 mode left out the loop's division of R_L and R_fb and
+       the bottom-plate capacitance, and ranked wider input gates first.
+     - Serious
+     - The corrected form gives each attempt's prediction. Doubled input gates made the
+       slice worse at ss_cold, so the gates stay at 8 um and 16 um
+       (``doc/failures/wide_input_gates.md``).
+     - ``doc/attempts/recovery_shift.md``; ``decision_time`` and its A alpha at ss_cold
+   * - F3
+     - A 75 fF Cp cannot keep alpha, and the offset sum would reach about 4.9 mV.
+     - Serious
+     - Cp and Cn stay at 151 fF, two 7.1 um cap_cmim units each, drawn as a common-centroid
+       quad.
+     - ``offset_sigma`` at ss_cold and ss_hot with the extracted slice
+   * - F4
+     - A longer p1 and a late restore in p2 share about 0.3 ns at ss_cold.
+     - Serious
+     - The restore gates were tried (attempt 4) and removed, since they bought 5 mV of 19
+       at best. No dead time was moved, because the common-mode decay of about 1.7 ns
+       would give back only a sixth of the remainder for 0.3 ns.
+     - ``ramp_latch_window`` at every corner; ``recovery_shift``
+   * - F6
+     - The recovery bench searched only +/-32 mV, stepped short of full scale and paired
+       one tap's voltage with another tap's resistance.
+     - Serious
+     - ``slice_recovery`` searches +/-0.25 V in eleven halvings and steps ref1, ref8 and
+       ref15 from the far end of the range through each tap's own Thevenin resistance. A
+       search that ends at its limit prints that limit.
+     - ``slice_recovery`` at every corner
+   * - F7
+     - Moving dead time to p1 could let one gate's pmos meet the other's nmos at ff_cold
+       and short vin to a tap.
+     - Serious
+     - The non-overlap is now measured on every device pair that can join vin to a tap
+       through xp, at the gates' thresholds (0.25 V past the far end of the signal): 173 ps
+       at ff_cold. No dead time was moved.
+     - Own row ``clock_nonoverlap`` at every corner
+   * - F8
+     - A restore gated per slice would move the sampling edge, and a NAND of the latch
+       outputs reads decided too early.
+     - Serious
+     - The sampling edge stays on the global p1e lines. The restore that was tried used XOR
+       of the buffered outputs and was removed (F4).
+     - ``clkgen_timing``; ``decision_time``
+   * - F9
+     - The sign-off LVS cannot match an isolbox, and Magic splits the isolated p-well off a
+       far body tie.
+     - Serious
+     - The isolboxes sit in ``lofaz_slice_wells``, one level above the slice, in the top
+       netlist and in every slice bench. Each isolated p-well's body tie is 0.35 um from
+       its nmos, and the sign-off LVS matches the slice with each well as its nmos body.
+     - ``lvs`` in ``signoff/lofaz_slice.toml``; extracted runs of every slice bench
+   * - M1
+     - Two scripts named the kit by its install path.
+     - Minor
+     - Every script takes the kit from ``$PDK_ROOT`` and stops with a clear error.
+     - Build steps of ``.ci/run``
+   * - M4
+     - The open input gate's junctions on xp face the vin wells in p2 while Cn's face the
+       tap.
+     - Minor
+     - A never-closed replica of the input gate, wells on vin, sits on xn. It raised A
+       alpha read by ``slice_decision`` at ss_cold from 1.41 to 1.55.
+     - ``decision_time``
+   * - M5
+     - Doubled input gates add about 45 % to the p1 and p1b loads.
+     - Minor
+     - The gates were not doubled (F2), so the first cut's drivers and p1e lead stand.
+     - ``sampling_edge_lead_min`` and ``_max``
