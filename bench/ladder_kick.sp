@@ -16,6 +16,22 @@ vrefn vrn_s 0 0.35
 rrn vrn_s vrn 2
 crn vrn 0 50p
 xladder vrp vrn ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 ref12 ref13 ref14 ref15 0 lofaz_ladder
+* tap wiring, as in the top netlist
+cwref1 ref1 0 10f
+cwref2 ref2 0 10f
+cwref3 ref3 0 10f
+cwref4 ref4 0 10f
+cwref5 ref5 0 10f
+cwref6 ref6 0 10f
+cwref7 ref7 0 10f
+cwref8 ref8 0 10f
+cwref9 ref9 0 10f
+cwref10 ref10 0 10f
+cwref11 ref11 0 10f
+cwref12 ref12 0 10f
+cwref13 ref13 0 10f
+cwref14 ref14 0 10f
+cwref15 ref15 0 10f
 
 * INPUT
 * bottom of the range for three samples, then the top
@@ -37,7 +53,6 @@ cp2 p2 0 90f
 cp2b p2b 0 90f
 clclk lclk 0 90f
 celk eclk 0 60f
-
 
 * SLICES
 xslice1 vin ref1 p1 p1b p1e p1eb p2 p2b lclk nbias t1 avdd 0 lofaz_slice
@@ -73,86 +88,62 @@ ct15 t15 0 20f
 
 .control
 set noaskquit
-save v(p2) v(avdd) v(vrp) v(vrn) v(ref1) v(ref2) v(ref3) v(ref4) v(ref5) v(ref6) v(ref7) v(ref8) v(ref9) v(ref10) v(ref11) v(ref12) v(ref13) v(ref14) v(ref15)
-tran 10p 21n
+save v(p2) v(p1e) v(avdd) v(vrp) v(vrn) v(ref1) v(ref2) v(ref3) v(ref4) v(ref5) v(ref6) v(ref7) v(ref8) v(ref9) v(ref10) v(ref11) v(ref12) v(ref13) v(ref14) v(ref15)
+tran 10p 23n
+let supply = -1
 meas tran supply find v(avdd) at=1n
 let half = supply/2
 let worst = 0
-let kick = 0
-let after = 0
-let top = 0
-let bottom = 0
-let ideal = 0
+let worst_sample = 0
+let taken = (supply gt 0)
 
 * Each tap is compared with its share of the ladder's end voltages at the same moment.
-* p2 of the second sample (input at 0.35 V) and of the fifth (0.85 V)
+* A failed meas keeps the value it had, so every measured value is first set to an
+* impossible one and counted afterwards.
+* p2 of the second sample (input at 0.35 V) and of the fifth (0.85 V), each followed by
+* the next sampling instant, p1e falling
 foreach edge 2 5
+  let p2_at = -1
   meas tran p2_at when v(p2)=$&half rise=$edge
   let late = p2_at + 0.5e-9
+  let p1e_at = -1
+  meas tran p1e_at when v(p1e)=$&half fall=1 td=$&p2_at
+  let taken = taken + (p2_at gt 0) + (p1e_at gt p2_at)
+
+  let top = -1
+  let bottom = -1
   meas tran top find v(vrp) at=$&late
   meas tran bottom find v(vrn) at=$&late
-  meas tran after find v(ref1) at=$&late
-  let ideal = bottom + 1*(top - bottom)/16
-  let kick = abs(after - ideal)
-  let worst = max(worst, kick)
-  meas tran after find v(ref2) at=$&late
-  let ideal = bottom + 2*(top - bottom)/16
-  let kick = abs(after - ideal)
-  let worst = max(worst, kick)
-  meas tran after find v(ref3) at=$&late
-  let ideal = bottom + 3*(top - bottom)/16
-  let kick = abs(after - ideal)
-  let worst = max(worst, kick)
-  meas tran after find v(ref4) at=$&late
-  let ideal = bottom + 4*(top - bottom)/16
-  let kick = abs(after - ideal)
-  let worst = max(worst, kick)
-  meas tran after find v(ref5) at=$&late
-  let ideal = bottom + 5*(top - bottom)/16
-  let kick = abs(after - ideal)
-  let worst = max(worst, kick)
-  meas tran after find v(ref6) at=$&late
-  let ideal = bottom + 6*(top - bottom)/16
-  let kick = abs(after - ideal)
-  let worst = max(worst, kick)
-  meas tran after find v(ref7) at=$&late
-  let ideal = bottom + 7*(top - bottom)/16
-  let kick = abs(after - ideal)
-  let worst = max(worst, kick)
-  meas tran after find v(ref8) at=$&late
-  let ideal = bottom + 8*(top - bottom)/16
-  let kick = abs(after - ideal)
-  let worst = max(worst, kick)
-  meas tran after find v(ref9) at=$&late
-  let ideal = bottom + 9*(top - bottom)/16
-  let kick = abs(after - ideal)
-  let worst = max(worst, kick)
-  meas tran after find v(ref10) at=$&late
-  let ideal = bottom + 10*(top - bottom)/16
-  let kick = abs(after - ideal)
-  let worst = max(worst, kick)
-  meas tran after find v(ref11) at=$&late
-  let ideal = bottom + 11*(top - bottom)/16
-  let kick = abs(after - ideal)
-  let worst = max(worst, kick)
-  meas tran after find v(ref12) at=$&late
-  let ideal = bottom + 12*(top - bottom)/16
-  let kick = abs(after - ideal)
-  let worst = max(worst, kick)
-  meas tran after find v(ref13) at=$&late
-  let ideal = bottom + 13*(top - bottom)/16
-  let kick = abs(after - ideal)
-  let worst = max(worst, kick)
-  meas tran after find v(ref14) at=$&late
-  let ideal = bottom + 14*(top - bottom)/16
-  let kick = abs(after - ideal)
-  let worst = max(worst, kick)
-  meas tran after find v(ref15) at=$&late
-  let ideal = bottom + 15*(top - bottom)/16
-  let kick = abs(after - ideal)
-  let worst = max(worst, kick)
+  let taken = taken + (top gt 0) + (bottom gt 0)
+  foreach tap 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let after = -1
+    meas tran after find v(ref$tap) at=$&late
+    let taken = taken + (after gt 0)
+    let worst = max(worst, abs(after - bottom - $tap*(top - bottom)/16))
+  end
+
+  let top = -1
+  let bottom = -1
+  meas tran top find v(vrp) at=$&p1e_at
+  meas tran bottom find v(vrn) at=$&p1e_at
+  let taken = taken + (top gt 0) + (bottom gt 0)
+  foreach tap 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let stored = -1
+    meas tran stored find v(ref$tap) at=$&p1e_at
+    let taken = taken + (stored gt 0)
+    let worst_sample = max(worst_sample, abs(stored - bottom - $tap*(top - bottom)/16))
+  end
+end
+
+* the supply, and 36 for each edge
+if taken lt 73
+  echo "error: only $&taken of 73 measures were taken"
+  let worst = 1
+  let worst_sample = 1
 end
 let worst_mv = 1000*worst
+let worst_sample_mv = 1000*worst_sample
 echo "tap_error_mv = $&worst_mv"
+echo "sample_error_mv = $&worst_sample_mv"
 .endc
 .end
