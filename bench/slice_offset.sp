@@ -39,6 +39,7 @@ celk eclk 0 80f
 
 * SLICE
 xslice vin ref p1 p1b p1e p1eb p2 p2b lclk nbias t avdd 0 lofaz_slice
+xwells vin ref avdd 0 lofaz_slice_wells
 ct t 0 20f
 
 .control
