@@ -8,7 +8,7 @@ tap). Each figure is the worst tap over the second sample (input at 0.35 V) and 
 
 | Corner | tt | ss_cold | ff_cold |
 |---|---|---|---|
-| First cut | 17.7 mV | 26.9 mV | 28.5 mV |
+| First cut | 17.7 mV | 26.9 mV | 29.0 mV |
 
 ## Mechanism
 
@@ -130,3 +130,44 @@ the latch's kickback, and the bottom plates are within 3 to 5 mV of their taps a
 resistance, plus the kickback, and neither depends much on the dummies. Without the
 reference gates' dummies p2 and p2b carry less load, so p2 rose 80 ps earlier at tt and
 55 ps earlier at ff_cold, and lclk with it.
+
+## On the slice with its gate bodies on the driven side
+
+The slice has since moved both bodies of every bottom-plate gate to the driven side, added
+a never-closed replica gate on Cn's plate, and put the isolated p-wells on vin and the taps
+(55 to 77 fF on each tap for each slice). The bench reads 19.3 mV at tt, 27.8 mV at
+ss_cold and 29.9 mV at ff_cold there. Attempt 3 was run again on that slice, with the
+replica gate also without its dummies so that it still matches the input gate:
+
+| Figure | Without the change | Bottom-plate and replica gates without dummies |
+|---|---|---|
+| `ladder_tap_error` at tt | 19.3 mV | 13.7 mV |
+| `ladder_tap_error` at ss_cold | 27.8 mV | 19.6 mV |
+| `ladder_tap_error` at ff_cold | 29.9 mV | 27.9 mV |
+| `ladder_sample_error` at tt | 13.6 mV | 14.6 mV |
+| `ladder_sample_error` at ss_cold | 11.7 mV | 10.9 mV |
+| `ladder_sample_error` at ff_cold | 17.7 mV | 19.3 mV |
+| `slice_recovery` at ss_cold | 13.9 mV | 9.5 mV |
+| `slice_recovery` at ss_hot | 3.9 mV | 3.2 mV |
+
+The recovery shift improves because the dummies of the reference gates, which are on in p1,
+were part of the bottom-plate capacitance in the p1 mode.
+
+The change takes about 300 fF off each of p1 and p2 and about 150 fF off p1b and p2b, so
+the phases move. In the `ladder_kick` deck, which carries the real gates, p1 falls sooner
+after p1e: the lead goes from 129 to 101 ps at ss_cold and from 58.6 to 45.6 ps at ff_cold,
+below the 50 ps row, and p1 falling to p2 rising shrinks from 178 to 137 ps at ff_cold
+(both at half the supply). The clock generator must be trimmed again with it, and the
+lumped loads of `clkgen_timing` lowered to match.
+
+## Where this leaves the row
+
+The row is missed by 13 to 29 times. The best figure is 10.7 mV at tt on the first cut and
+13.7 mV on today's slice, both with attempt 3, with 19.6 mV at ss_cold and 26.7 to 27.9 mV
+at ff_cold. Two things
+keep it there. The bottom plates still draw their last charge through the reference gates
+at 0.5 ns, and at ff_cold the latch fires 0.38 ns after p2, so its kickback lands inside
+the window. A precharge could take most of the charge off the fine ladder, but only with
+0.4 to 0.6 ns ahead of p2, which the half period does not have at 250 MS/s without losing
+the latch window. The row carries `out_of_reach` with these three attempts and stays in
+`signoff/pending`.

@@ -22,5 +22,8 @@ which keeps the sign of vin minus the tap.
 
 ## Status
 
-The own row `ladder_tap_error` is unmet and listed in `signoff/pending`. The ramp's DNL
-at tt is the figure that tells whether the tap error reaches the codes.
+The own row `ladder_tap_error` is unmet and listed in `signoff/pending`, with three attempts
+on it in `doc/attempts/ladder_tap_error.md`. The error that Cn stores at the next sampling
+instant has its own row, `ladder_sample_error`, with its attempts in
+`doc/attempts/ladder_sample_error.md`. The ramp's DNL at tt is the figure that tells whether
+the tap error reaches the codes.
