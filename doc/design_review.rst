@@ -41,7 +41,8 @@ that covers it. Figures quoted below are schematic figures and name their bench.
        recover at the pace of the reference switches, not of the ladder
        (``doc/failures/ladder_recovery.md``). Cn sits on the same tap through an identical switch, so the tap
        error is common mode to the slice.
-     - ``ladder_kick`` (own row ``ladder_tap_error``), ``dnl_typical``
+     - ``ladder_kick`` (own rows ``ladder_tap_error`` and ``ladder_sample_error``, both
+       unmet, ``doc/attempts/ladder_tap_error.md``), ``dnl_typical``
    * - R4
      - The latch input is valid only from lclk rising to the next p1 rising, 1.4 ns at tt
        and about 1.1 ns at ss_cold, not 1.9 ns.
