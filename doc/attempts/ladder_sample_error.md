@@ -9,6 +9,7 @@ that follow the second p2 (input at 0.35 V) and the fifth (0.85 V).
 |---|---|---|---|
 | First cut | 26.0 mV | 20.3 mV | 32.9 mV |
 | Bodies on the driven side, replica gate, wells | 13.6 mV | 11.7 mV | 17.7 mV |
+| Drawn slice, extracted (capacitance only) | 16.7 mV | 16.5 mV | 20.7 mV |
 
 Attempt 1 was made on the first cut, and attempts 2 and 3 on the slice with its gate bodies
 on the driven side, where the isolated p-wells add 55 to 77 fF to every tap for each slice

@@ -9,6 +9,8 @@ tap). Each figure is the worst tap over the second sample (input at 0.35 V) and 
 | Corner | tt | ss_cold | ff_cold |
 |---|---|---|---|
 | First cut | 17.7 mV | 26.9 mV | 29.0 mV |
+| Bodies on the driven side, replica gate, wells | 19.3 mV | 27.8 mV | 29.9 mV |
+| Drawn slice, extracted (capacitance only) | 18.9 mV | 29.4 mV | 25.1 mV |
 
 ## Mechanism
 
