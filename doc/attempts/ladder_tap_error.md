@@ -160,7 +160,24 @@ the phases move. In the `ladder_kick` deck, which carries the real gates, p1 fal
 after p1e: the lead goes from 129 to 101 ps at ss_cold and from 58.6 to 45.6 ps at ff_cold,
 below the 50 ps row, and p1 falling to p2 rising shrinks from 178 to 137 ps at ff_cold
 (both at half the supply). The clock generator must be trimmed again with it, and the
-lumped loads of `clkgen_timing` lowered to match.
+lumped loads of `clkgen_timing` lowered to match. Dropping the second inv_16 of the p1
+driver is one such trim: the lead then reads 112 ps at ss_cold and 53.4 ps at ff_cold in the
+same deck, p1 falling to p2 rising 147 ps at ff_cold, and the two rows 17.2 and 8.2 mV at
+ss_cold, 26.5 and 14.7 mV at ff_cold.
+
+The whole-circuit ramp at tt (`adc_ramp`, schematic, the slice of this section) gives the
+other costs:
+
+| Figure at tt | Without the change | Without dummies |
+|---|---|---|
+| Power at 250 MS/s | 5.71 mW | 5.38 mW |
+| Power at 350 MS/s | 6.67 mW | 6.22 mW |
+| Max DNL | 0.075 LSB | 0.067 LSB |
+| Max INL | 0.126 LSB | 0.188 LSB |
+| Non-overlap of the generated phases | 272 ps | 209 ps |
+| Latch window at 250 and 350 MS/s | 1.38 and 0.809 ns | 1.44 and 0.873 ns |
+
+Offset sigma and decision time were not run with the change.
 
 ## Where this leaves the row
 
