@@ -27,10 +27,9 @@ p1 and from the sampling edge itself. Waveforms of the first cut at tt and ff_co
   Cn and the closed input-side gate into the tap. It decays with the p1 mode, about 0.9 ns
   at tt.
 - The sampling edge adds a spike of 30 to 40 mV, which peaks about 10 ps after p1e crosses
-  half the supply and is gone 80 ps later. The feedback gates put a common-mode charge on
-  both preamp inputs and outputs (gn and dn rise together by about 45 mV at ff_cold), Cn
-  passes it to its bottom plate, and the bottom plate is still tied to its tap. vin jumps
-  by the same amount through Cp.
+  half the supply and is gone 80 ps later. The taps, vin, both bottom plates and both
+  preamp inputs and outputs rise together (by about 45 mV at ff_cold) while each bottom
+  plate is still tied to its tap or to vin.
 
 The spike is what Cn stores, since the feedback gate's pmos turns off when p1eb is about
 0.35 V below the preamp's common mode, near the same moment. The two sides store nearly the
@@ -38,11 +37,12 @@ same jump for slices in mid-range, but the taps near the ladder's ends move less
 (12 mV on ref1 against 39 mV on vin at ff_cold), so part of it is a threshold error that
 depends on the slice.
 
-The common-mode charge comes from the preamp side of the feedback gate. The half-size
-dummies sit only on the top-plate side, where they balance the main pair's share. On the
-preamp side the main pmos (6 um) releases about half of its channel charge and couples
-p1eb's rise through its overlap, about 5 fC at ff_cold, with nothing to take it up. That
-charge lifts the preamp output, and the top plate follows it until the pmos turns off.
+Before attempt 1 we took the charge to come from the preamp side of the feedback gate. The
+half-size dummies sit only on the top-plate side, where they balance the main pair's share.
+On the preamp side the main pmos (6 um) releases about half of its channel charge and
+couples p1eb's rise through its overlap, about 5 fC at ff_cold, with nothing to take it up.
+Attempts 1 and 2 showed that this is not what makes the spike, and attempt 2 found the
+source in the input-side gates.
 
 ## Attempt 1: dummies on both sides of the feedback gates
 
