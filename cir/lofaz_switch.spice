@@ -7,7 +7,9 @@ xmn a on b pwell sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd
 xmp a onb b nwell sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
 
 * DUMMIES
-* Half-size devices on the capacitor side, clocked in antiphase, take up the channel charge that the main pair releases.
+* Half-size devices on the capacitor side, clocked in antiphase, take up the channel charge that
+* the main pair releases onto a floating node: the feedback gate's top plate at the sampling edge.
+* A bottom-plate gate never opens onto a floating plate, so there its dummies only add load.
 xdn b onb b pwell sg13_lv_nmos w={wn/2} l=0.13u ng=1 ad={wn*0.17u} as={wn*0.17u} pd={wn+0.68u} ps={wn+0.68u}
 xdp b on b nwell sg13_lv_pmos w={wp/2} l=0.13u ng=1 ad={wp*0.17u} as={wp*0.17u} pd={wp+0.68u} ps={wp+0.68u}
 .ends

@@ -161,6 +161,17 @@ schematic unless they say extracted, and name their bench.
        at best. No dead time was moved, because the common-mode decay of about 1.7 ns
        would give back only a sixth of the remainder for 0.3 ns.
      - ``ramp_latch_window`` at every corner; ``recovery_shift``
+   * - F5
+     - Tap decoupling cannot bring the taps back within 1 mV, and the error that reaches the
+       codes is the tap's error at the next sampling instant, which Cn stores.
+     - Serious, held
+     - ``ladder_kick`` also prints the worst tap error as p1e falls, an own row at 1 mV.
+       Three attempts on each row are recorded (``doc/attempts/ladder_tap_error.md`` and
+       ``doc/attempts/ladder_sample_error.md``). A precharge ran too late to lead p2, and
+       the error at the sampling instant comes mostly from p1b rising just before the top
+       plates freeze. Both rows carry ``out_of_reach`` and stay listed with their best
+       figures.
+     - Own rows ``ladder_tap_error`` and ``ladder_sample_error`` (pending)
    * - F6
      - The recovery bench searched only +/-32 mV, stepped short of full scale and paired
        one tap's voltage with another tap's resistance.
