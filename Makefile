@@ -2,9 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/lofaz.toml
 ENCODER := build/encoder/lofaz_encoder.spice
-KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all ramp setup encoder test signoff corners clean
+.PHONY: all ramp setup kit encoder test signoff corners clean
 
 all: ramp
 
@@ -14,32 +14,37 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	mkdir -p build && touch $@
 
+# KIT
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2" >&2; exit 1; }
+	@test -d "$(KIT_CELLS)" || { echo "PDK_ROOT ($(PDK_ROOT)) does not hold ihp-sg13g2: $(KIT_CELLS) not found" >&2; exit 1; }
+
 # ENCODER NETLIST
 encoder: $(ENCODER)
-build/encoder/lofaz_encoder.v: rtl/lofaz_encoder.sv rtl/lofaz_encoder.ys
+build/encoder/lofaz_encoder.v: rtl/lofaz_encoder.sv rtl/lofaz_encoder.tcl | kit
 	mkdir -p build/encoder
-	TMPDIR=/tmp yosys -q -l build/encoder/lofaz_encoder.yosys.log -s rtl/lofaz_encoder.ys
-$(ENCODER): build/encoder/lofaz_encoder.v scripts/verilog_to_spice.py
-	$(PYTHON) scripts/verilog_to_spice.py $< $@
+	TMPDIR=/tmp yosys -q -l build/encoder/lofaz_encoder.yosys.log -c rtl/lofaz_encoder.tcl
+$(ENCODER): build/encoder/lofaz_encoder.v scripts/gates_to_spice.tcl | kit
+	TMPDIR=/tmp yosys -q -l build/encoder/lofaz_encoder.spice.log -c scripts/gates_to_spice.tcl -- $< $@
 
 cir/lofaz_adc.spice: scripts/top_netlist.py
 	$(PYTHON) scripts/top_netlist.py
 
 # MAIN JOB
 # The whole-circuit ramp at tt, with its figures.
-ramp: setup encoder cir/lofaz_adc.spice
+ramp: setup kit encoder cir/lofaz_adc.spice
 	$(SIGNOFF) sim $(CONFIG) adc_ramp --corner tt
 
-test: setup encoder
+test: setup kit encoder
 	$(PYTHON) -m pytest -q tests
 	bash scripts/encoder_check.sh
 
-signoff: setup encoder cir/lofaz_adc.spice
+signoff: setup kit encoder cir/lofaz_adc.spice
 	$(SIGNOFF) run $(CONFIG)
 
 # LONGER SWEEPS
 # The ramp at every corner, outside CI; results go to doc/runs/.
-corners: setup encoder cir/lofaz_adc.spice
+corners: setup kit encoder cir/lofaz_adc.spice
 	mkdir -p doc/runs
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) adc_ramp --corner $$corner 2>&1 | tee doc/runs/adc_ramp_$$corner.txt; \

@@ -10,8 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
+from kit import kit_root
+
+KIT = kit_root()
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "design"
 
@@ -60,9 +62,9 @@ def simulate(device, corner):
     section, temp = CORNERS[corner]
     folder = OUT / corner
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
     (folder / f"{device}.sp").write_text(deck(device, section, temp))
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
+    env = dict(os.environ, PDK="ihp-sg13g2")
     run = subprocess.run(["ngspice", "-b", f"{device}.sp"], cwd=folder, env=env,
                          capture_output=True, text=True)
     data_file = folder / f"{device}.dat"

@@ -14,13 +14,15 @@ from pathlib import Path
 
 import numpy as np
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+from kit import kit_root
+
+KIT = kit_root()
 ROOT = Path(__file__).resolve().parent.parent
-KIT = ROOT / "build" / "kit"
 OUT = ROOT / "build" / "design"
 WORK = OUT / "strongarm"
 
 CORNERS = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
+PROCESS = {"tt": ("mos_tt", 27), "ss_cold": ("mos_ss", -40), "ff_hot": ("mos_ff", 85)}
 OVERDRIVES_MV = (2, 5, 10, 23, 50)
 INPUT_WIDTHS = (4.0, 6.0, 8.0, 10.0)    # um
 INPUT_LENGTHS = (0.2, 0.3)              # um
@@ -92,8 +94,11 @@ def deck(corner, size):
     common = vdd - 0.25
     half = vdd / 2
     fall = CLOCK_RISE_NS + PERIOD_NS / 2
+    section, temp = PROCESS[corner]
     lines = [f"StrongARM sweep {corner} {size}",
-             f".include {KIT}/hdr_{corner}.inc",
+             f".lib {KIT}/libs.tech/ngspice/models/cornerMOSlv.lib {section}",
+             f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+             f".temp {temp}",
              *latch_subckt(size),
              f"vsup avdd 0 {vdd}",
              f"vclk ck 0 pulse(0 {vdd} {CLOCK_RISE_NS - 0.1}n 60p 60p {PERIOD_NS / 2 - 0.06}n {PERIOD_NS}n)",
@@ -159,9 +164,9 @@ def simulate(corner, size):
     tag = f"{corner}_w{size[0]:g}_l{size[1]:g}_t{size[2]:g}"
     folder = WORK / tag
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / ".spiceinit", folder)
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
     (folder / "sweep.sp").write_text(deck(corner, size))
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
+    env = dict(os.environ, PDK="ihp-sg13g2")
     run = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=env,
                          capture_output=True, text=True, timeout=1800)
     text = run.stdout + run.stderr
@@ -213,8 +218,6 @@ def figures(corner, size, text):
 
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
-    if not (KIT / ".spiceinit").exists():
-        sys.exit(f"missing {KIT / '.spiceinit'}")
     sizes = list(itertools.product(INPUT_WIDTHS, INPUT_LENGTHS, TAIL_WIDTHS))
     jobs = [(corner, size) for corner in CORNERS for size in sizes]
 

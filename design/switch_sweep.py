@@ -9,8 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
+from kit import kit_root
+
+KIT = kit_root()
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "design" / "switch"
 
@@ -46,9 +48,9 @@ def main():
         for name, (wn, wp, well) in SIZES.items():
             folder = OUT / f"{corner}_{name}"
             folder.mkdir(parents=True, exist_ok=True)
-            shutil.copy(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+            shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
             (folder / "switch.sp").write_text(deck(section, temp, vdd, wn, wp, well))
-            env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
+            env = dict(os.environ, PDK="ihp-sg13g2")
             run = subprocess.run(["ngspice", "-b", "switch.sp"], cwd=folder, env=env,
                                  capture_output=True, text=True)
             data_file = folder / "switch.dat"

@@ -5,7 +5,6 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 cd "$root"
 
 work=${SIGNOFF_DIR:-build/encoder_check}
-cells=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 netlist=build/encoder/lofaz_encoder.v
 bench=tests/encoder_tb.sv
 rtl=rtl/lofaz_encoder.sv
@@ -16,6 +15,11 @@ fail() {
   exit 1
 }
 
+# KIT
+[[ -n ${PDK_ROOT:-} ]] || fail "PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2"
+cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+[[ -f $cells/sg13g2_stdcell.v ]] || fail "PDK_ROOT ($PDK_ROOT) does not hold ihp-sg13g2: $cells/sg13g2_stdcell.v not found"
+
 # TOOLS AND INPUTS
 for tool in iverilog vvp timeout; do
   command -v "$tool" >/dev/null || fail "$tool not found"
@@ -23,7 +27,7 @@ done
 for file in "$bench" "$rtl"; do
   [[ -f $file ]] || fail "$file not found"
 done
-[[ -f $netlist ]] || fail "$netlist not found; synthesise it with rtl/lofaz_encoder.ys first"
+[[ -f $netlist ]] || fail "$netlist not found; synthesise it with 'make encoder' first"
 [[ $rtl -nt $netlist ]] && fail "$netlist is older than $rtl; synthesise it again"
 mkdir -p "$work"
 

@@ -100,7 +100,7 @@ read.
 | `cir/lofaz_latch.spice` | StrongARM latch and SR latch |
 | `cir/lofaz_slice.spice` | Cp, Cn, switches, preamp and latch |
 | `cir/lofaz_clkgen.spice` | two-phase non-overlap generator from sg13g2_stdcell cells |
-| `rtl/lofaz_encoder.sv` | encoder, synthesised by `rtl/lofaz_encoder.ys` |
+| `rtl/lofaz_encoder.sv` | encoder, synthesised by `rtl/lofaz_encoder.tcl` and written on transistors by `scripts/gates_to_spice.tcl` |
 | `cir/lofaz_adc.spice` | top netlist, typed out by `scripts/top_netlist.py` |
 
 Sizes come from the tables of `design/gmid_sweep.py`, `design/strongarm_sweep.py` and
