@@ -4,7 +4,7 @@ CONFIG := signoff/lofaz.toml
 ENCODER := build/encoder/lofaz_encoder.spice
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all ramp setup kit encoder test signoff corners clean
+.PHONY: all ramp setup kit encoder test signoff corners crossings clean
 
 all: ramp
 
@@ -49,6 +49,11 @@ corners: setup kit encoder cir/lofaz_adc.spice
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) adc_ramp --corner $$corner 2>&1 | tee doc/runs/adc_ramp_$$corner.txt; \
 	done
+
+# Each block's shortest bench at the crossings of supply, temperature and process, outside CI;
+# results go to doc/runs/crossings.md.
+crossings: setup kit encoder cir/lofaz_adc.spice
+	$(PYTHON) crossings/run_crossings.py
 
 clean:
 	rm -rf build
