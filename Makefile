@@ -3,8 +3,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lofaz.toml
 ENCODER := build/encoder/lofaz_encoder.spice
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT := build/layout/lofaz_slice.gds
 
-.PHONY: all ramp setup kit encoder test signoff corners crossings clean
+.PHONY: all ramp setup kit encoder layout picture rules test signoff corners crossings clean
 
 all: ramp
 
@@ -30,6 +32,19 @@ $(ENCODER): build/encoder/lofaz_encoder.v scripts/gates_to_spice.tcl | kit
 cir/lofaz_adc.spice: scripts/top_netlist.py
 	$(PYTHON) scripts/top_netlist.py
 
+# SLICE LAYOUT
+layout: setup $(LAYOUT)
+$(LAYOUT): layout/lofaz_slice.py layout/pcell.py | kit
+	$(PYTHON) layout/lofaz_slice.py
+
+# The picture in doc/ is committed; this redraws it from the layout.
+picture: doc/lofaz_slice_layout.png
+doc/lofaz_slice_layout.png: $(LAYOUT) layout/snapshot.py | kit
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd gds=$(LAYOUT) -rd png=$@ -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -r layout/snapshot.py
+
+rules: $(LAYOUT)
+	$(PYTHON) layout/rules.py $(LAYOUT) --cell lofaz_slice
+
 # MAIN JOB
 # The whole-circuit ramp at tt, with its figures.
 ramp: setup kit encoder cir/lofaz_adc.spice
@@ -39,7 +54,7 @@ test: setup kit encoder
 	$(PYTHON) -m pytest -q tests
 	bash scripts/encoder_check.sh
 
-signoff: setup kit encoder cir/lofaz_adc.spice
+signoff: setup kit encoder cir/lofaz_adc.spice layout
 	$(SIGNOFF) run $(CONFIG)
 
 # LONGER SWEEPS

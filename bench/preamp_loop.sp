@@ -6,8 +6,9 @@ Lofaz preamp auto-zero loop
 vavdd avdd 0 {vdd}
 ibias avdd ibias 20u
 xbias ibias nbias 0 lofaz_bias
-* a starting guess for the diode, without which a few mismatch samples at ss_cold find no operating point
-.nodeset v(ibias)=0.5 v(nbias)=0.5
+* starting guesses for the bias diode and for the nodes of the isolated p-wells, without which
+* the operating point fails at ss_cold (a few mismatch samples) and at ss_hot (the isolbox diodes)
+.nodeset v(ibias)=0.5 v(nbias)=0.5 v(vin)=0.6 v(ref)=0.6
 
 * PHASE 1 LEVELS
 vp1 p1 0 {vdd}
@@ -22,19 +23,23 @@ vref ref_s 0 0.6
 rref ref_s ref 100                            ; Thevenin resistance of a mid-ladder tap
 
 * SLICE FRONT END
-xsi vin xp p1 p1b vin avdd 0 lofaz_switch wn=8u wp=16u
-xsrp ref xp p2 p2b ref avdd 0 lofaz_switch wn=8u wp=16u
-xsnp ref xn p1 p1b ref avdd 0 lofaz_switch wn=8u wp=16u
-xsnn ref xn p2 p2b ref avdd 0 lofaz_switch wn=8u wp=16u
-xcp gp xp cap_cmim w=10u l=10u
-xcn gn xn cap_cmim w=10u l=10u
+xsi vin xp p1 p1b vin vin lofaz_switch wn=8u wp=16u
+xsrp ref xp p2 p2b ref ref lofaz_switch wn=8u wp=16u
+xsnp ref xn p1 p1b ref ref lofaz_switch wn=8u wp=16u
+xsnn ref xn p2 p2b ref ref lofaz_switch wn=8u wp=16u
+xsdn vin xn 0 avdd vin vin lofaz_switch wn=8u wp=16u
+xwells vin ref avdd 0 lofaz_slice_wells
+xcp1 gp xp cap_cmim w=7.1u l=7.1u
+xcp2 gp xp cap_cmim w=7.1u l=7.1u
+xcn1 gn xn cap_cmim w=7.1u l=7.1u
+xcn2 gn xn cap_cmim w=7.1u l=7.1u
 cbp xp 0 4f
 cbn xn 0 4f
 cwp gp 0 2f
 cwn gn 0 2f
 xpre gp gn dp dn nbias avdd 0 lofaz_preamp
-xfp fp gp p1 p1b avdd avdd 0 lofaz_switch wn=1u wp=6u
-xfn fn gn p1 p1b avdd avdd 0 lofaz_switch wn=1u wp=6u
+xfp fp gp p1 p1b avdd 0 lofaz_switch wn=1u wp=6u
+xfn fn gn p1 p1b avdd 0 lofaz_switch wn=1u wp=6u
 
 * LATCH LOAD IN RESET
 * lclk is low for the loop analysis, then one latch cycle gives the reset kick
