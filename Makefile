@@ -47,7 +47,7 @@ rules: $(LAYOUT)
 
 # MAIN JOB
 # The whole-circuit ramp at tt, with its figures.
-ramp: setup kit encoder cir/lofaz_adc.spice
+ramp: setup kit encoder cir/lofaz_adc.spice layout
 	$(SIGNOFF) sim $(CONFIG) adc_ramp --corner tt
 
 test: setup kit encoder
@@ -59,7 +59,7 @@ signoff: setup kit encoder cir/lofaz_adc.spice layout
 
 # LONGER SWEEPS
 # The ramp at every corner, outside CI; results go to doc/runs/.
-corners: setup kit encoder cir/lofaz_adc.spice
+corners: setup kit encoder cir/lofaz_adc.spice layout
 	mkdir -p doc/runs
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) adc_ramp --corner $$corner 2>&1 | tee doc/runs/adc_ramp_$$corner.txt; \
@@ -67,7 +67,7 @@ corners: setup kit encoder cir/lofaz_adc.spice
 
 # Each block's shortest bench at the crossings of supply, temperature and process, outside CI;
 # results go to doc/runs/crossings.md.
-crossings: setup kit encoder cir/lofaz_adc.spice
+crossings: setup kit encoder cir/lofaz_adc.spice layout
 	$(PYTHON) crossings/run_crossings.py
 
 clean:

@@ -1,0 +1,85 @@
+# Attempts on the ramp's CPU time
+
+The whole-circuit ramp (`adc_ramp`) must stay within 10 CPU minutes a run, so that a CI run
+fits its budget. The ramp itself is fixed: 128 samples over about 17 LSB at `{fsample}`,
+every block on transistors, and the encoder as its synthesised cell netlist (1262 of the
+2289 MOS). Every figure here is ngspice's own analysis time for the run at tt and
+250 MS/s, on the schematic, with other runs sharing the machine's 8 cores. The same deck
+read 184.5 s and 209.9 s in two probes with the same timepoints and iterations, so the
+time of one run is good to about 15 %, and we give the solver's counts beside it where we
+have them.
+
+## Where the time goes
+
+We probed a copy of the deck cut to 20 clock periods (81 ns) at tt. Each change below was
+added to the deck's own options line (`reltol=1e-3 klu`, with `method=gear` from the
+configuration).
+
+| Change | Timepoints (rejected) | Iterations | Analysis time |
+|---|---|---|---|
+| none | 3369 (745) | 13102 | 184.5 s |
+| itl4=40 | 3369 (745) | 13102 | 209.9 s |
+| maxord=4 | 3369 (745) | 13102 | 186.5 s |
+| step limit 1 ns in place of 100 ps | 3287 (749) | 12969 | 191.1 s |
+| abstol=1e-9 vntol=1e-4 | 3382 (757) | 12640 | 193.5 s |
+| trtol=20 | 2091 (396) | 9790 | 139.0 s |
+| trtol=50 | 1363 (96) | 7163 | 122.4 s |
+| method=trap | stopped at 80 ns, timestep too small at vrp | | |
+| encoder left out | 3510 (815) | 13504 | 74.3 s |
+
+What we learned:
+- The step is set by the truncation error of the analog blocks, not by the 100 ps limit. A
+  period takes about 130 accepted timepoints, spread over the whole period, because some
+  preamp or tap is always settling.
+- Newton iterations are not the lever: looser abstol and vntol saved 4 % of the
+  iterations, and itl4 and maxord changed nothing.
+- Matrix load (device evaluation) is 92 % of the time. Without the encoder the same
+  timepoints take 40 % of the time, so the encoder costs about 60 % of every run although
+  it sets none of the steps.
+- Only trtol cuts timepoints, and it loosens exactly the error that the slices' sampled
+  charge depends on.
+
+## Before
+
+The committed deck, one run at tt and 250 MS/s: 1249.9 s (20.8 minutes).
+
+| Figure | Value |
+|---|---|
+| dnl_max_lsb | 0.0667 |
+| inl_max_lsb | 0.176 |
+| codes_present | 16 |
+| code_reversals | 0 |
+| power_mw | 5.687 |
+
+## Attempt 1: trtol=50
+
+Predicted from the probe: iterations at about 55 % of the plain deck, so 690 to 810 s, with
+the same figures, because the codes need about 1 mV at the sampling instant and the probe
+kept its codes.
+
+Measured: 740.2 s, but the codes broke. DNL read 0.467 LSB, INL 0.525 LSB and there were
+6 falling code steps (power 5.716 mW, 16 codes). Samples up to about 13 mV below a
+threshold of the plain run came out above it, far beyond the 1 mV that the codes need.
+The change was taken back.
+
+## Attempt 2: trtol=20
+
+Predicted: 75 % of the iterations of the plain deck, about 940 s, with the same figures.
+
+Measured: the run stopped at 256 ns with 'timestep too small' at vrp (the ladder's top,
+2 ohm and 50 pF) after 432 s, the same failure as `method=trap` in the probe. No figures.
+The change was taken back.
+
+ATTEMPT3
+
+## Where this leaves the row
+
+The best run that keeps the figures is the committed deck, at 1076 to 1250 s depending on
+the load on the machine. Even with no encoder at all the ramp would take about 500 s, so
+the 10 minutes cannot come from the solver's options while the codes keep one count of
+resolution. What is left is the cost of the encoder's own evaluation:
+- a smaller synthesised encoder (fewer flip-flops and gates, each cell on transistors as
+  now), since it costs in proportion to its transistor count and sets no timestep;
+- a ramp run on a quieter machine, which moves the figure by about 15 % only.
+
+The row `ramp_cpu_time` stays in `signoff/pending` with the best figure.
