@@ -66,8 +66,18 @@ one of the other sign, A alpha reads only 1.19 because the slice keeps part of t
 sample (see `doc/attempts/recovery_shift.md`).
 
 A ramp run at tt took 1076 s of ngspice analysis time in that run, with eight runs sharing
-the machine, which is above the 10 CPU minutes asked. The encoder's 1262 transistors are
-about half of it.
+the machine, which is above the 10 CPU minutes asked. The encoder's 1262 transistors cost
+about 60 % of every run. Three attempts on the solver's options are recorded in
+`doc/attempts/ramp_cpu_time.md`. The best that kept every code took 916.9 s, and it is not
+in the bench yet because it has run at tt only.
+
+`make crossings` runs each block's shortest bench once at eight corners that cross the
+specification's ranges (supply against process and temperature, and the passives against
+the MOS), outside CI, and writes `doc/runs/crossings.md`. Its first run (schematic, before
+the drawn slice joined the benches) found no operating point for `slice_recovery` at
+ss 1.32 V -40 C and fs 1.08 V -40 C, nor for `ladder_kick` at fs 1.08 V -40 C. The tap
+error missed its 1 mV at every crossing, as at the locked corners, and the recovery shift
+read 31.75 mV with ss MOS and bcs passives at 1.08 V -40 C. Every other row held.
 
 ## Ports
 
@@ -120,4 +130,5 @@ failed is listed in `signoff/pending`.
 | `make test` | pytest and the encoder testbench (the test command) |
 | `make signoff` | `signoff run signoff/lofaz.toml` |
 | `make corners` | the ramp at every corner, outside CI |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI, into `doc/runs/crossings.md` |
 | `.ci/run` | CI: build, test command, sign-off of every configuration |

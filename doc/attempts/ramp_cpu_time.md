@@ -3,11 +3,12 @@
 The whole-circuit ramp (`adc_ramp`) must stay within 10 CPU minutes a run, so that a CI run
 fits its budget. The ramp itself is fixed: 128 samples over about 17 LSB at `{fsample}`,
 every block on transistors, and the encoder as its synthesised cell netlist (1262 of the
-2289 MOS). Every figure here is ngspice's own analysis time for the run at tt and
-250 MS/s, on the schematic, with other runs sharing the machine's 8 cores. The same deck
-read 184.5 s and 209.9 s in two probes with the same timepoints and iterations, so the
-time of one run is good to about 15 %, and we give the solver's counts beside it where we
-have them.
+2289 MOS). Every run here is on the circuit of commit 487d188, before the drawn slice
+and its wells joined the ramp. Every figure is ngspice's own analysis time for the run at
+tt and 250 MS/s, on the schematic, with other runs sharing the machine's 8 cores. The same
+deck read 184.5 s and 209.9 s in two probes with the same timepoints and iterations, so
+the time of one run is good to about 15 %, and we give the solver's counts beside it
+where we have them.
 
 ## Where the time goes
 
@@ -41,7 +42,8 @@ What we learned:
 
 ## Before
 
-The committed deck, one run at tt and 250 MS/s: 1249.9 s (20.8 minutes).
+The committed deck, one run at tt and 250 MS/s: 1249.9 s (20.8 minutes). Its log has no
+solver counts.
 
 | Figure | Value |
 |---|---|
@@ -54,8 +56,7 @@ The committed deck, one run at tt and 250 MS/s: 1249.9 s (20.8 minutes).
 ## Attempt 1: trtol=50
 
 Predicted from the probe: iterations at about 55 % of the plain deck, so 690 to 810 s, with
-the same figures, because the codes need about 1 mV at the sampling instant and the probe
-kept its codes.
+the same figures.
 
 Measured: 740.2 s, but the codes broke. DNL read 0.467 LSB, INL 0.525 LSB and there were
 6 falling code steps (power 5.716 mW, 16 codes). Samples up to about 13 mV below a
@@ -70,14 +71,29 @@ Measured: the run stopped at 256 ns with 'timestep too small' at vrp (the ladder
 2 ohm and 50 pF) after 432 s, the same failure as `method=trap` in the probe. No figures.
 The change was taken back.
 
-ATTEMPT3
+## Attempt 3: trtol=12
+
+Predicted: about 88 % of the iterations, about 1100 s, with the same figures, since trtol
+shortens the steps only by its cube root.
+
+Measured: 916.9 s (18113 timepoints, 3952 rejected, 73977 iterations) with every one of
+the 128 codes equal to the run before. DNL 0.0667 LSB, 16 codes, no falling step and
+5.684 mW are unchanged. INL read 0.203 LSB against 0.176 LSB, because the input recorded
+at each sampling instant moved by 1.6 to 3.1 mV while the codes did not. That is within
+the ramp's resolution of one count (0.13 LSB). The run came out faster than predicted,
+which the spread of about 15 % between runs explains only in part, and it still takes
+15.3 minutes.
+
+We did not put it in the bench. trtol=20 stopped at vrp at tt, and trtol=12 has been run
+at tt only, so it must first run at every corner of the ramp before it can go in.
 
 ## Where this leaves the row
 
-The best run that keeps the figures is the committed deck, at 1076 to 1250 s depending on
-the load on the machine. Even with no encoder at all the ramp would take about 500 s, so
-the 10 minutes cannot come from the solver's options while the codes keep one count of
-resolution. What is left is the cost of the encoder's own evaluation:
+The best run that keeps the figures is attempt 3, at 916.9 s, and the committed deck takes
+1076 to 1250 s depending on the load on the machine. The solver's options save time only by
+taking fewer steps, and the codes need the steps that remain. The encoder costs about
+60 % of every run and sets none of the steps (without it the deck would take about
+500 s), so the candidates not tried yet are:
 - a smaller synthesised encoder (fewer flip-flops and gates, each cell on transistors as
   now), since it costs in proportion to its transistor count and sets no timestep;
 - a ramp run on a quieter machine, which moves the figure by about 15 % only.
