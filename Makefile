@@ -2,11 +2,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/lofaz.toml
 ENCODER := build/encoder/lofaz_encoder.spice
-KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT := build/layout/lofaz_slice.gds
 
-.PHONY: all ramp setup encoder layout picture rules test signoff corners clean
+.PHONY: all ramp setup kit encoder layout picture rules test signoff corners crossings clean
 
 all: ramp
 
@@ -16,25 +16,30 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	mkdir -p build && touch $@
 
+# KIT
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2" >&2; exit 1; }
+	@test -d "$(KIT_CELLS)" || { echo "PDK_ROOT ($(PDK_ROOT)) does not hold ihp-sg13g2: $(KIT_CELLS) not found" >&2; exit 1; }
+
 # ENCODER NETLIST
 encoder: $(ENCODER)
-build/encoder/lofaz_encoder.v: rtl/lofaz_encoder.sv rtl/lofaz_encoder.ys
+build/encoder/lofaz_encoder.v: rtl/lofaz_encoder.sv rtl/lofaz_encoder.tcl | kit
 	mkdir -p build/encoder
-	TMPDIR=/tmp yosys -q -l build/encoder/lofaz_encoder.yosys.log -s rtl/lofaz_encoder.ys
-$(ENCODER): build/encoder/lofaz_encoder.v scripts/verilog_to_spice.py
-	$(PYTHON) scripts/verilog_to_spice.py $< $@
+	TMPDIR=/tmp yosys -q -l build/encoder/lofaz_encoder.yosys.log -c rtl/lofaz_encoder.tcl
+$(ENCODER): build/encoder/lofaz_encoder.v scripts/gates_to_spice.tcl | kit
+	TMPDIR=/tmp yosys -q -l build/encoder/lofaz_encoder.spice.log -c scripts/gates_to_spice.tcl -- $< $@
 
 cir/lofaz_adc.spice: scripts/top_netlist.py
 	$(PYTHON) scripts/top_netlist.py
 
 # SLICE LAYOUT
 layout: setup $(LAYOUT)
-$(LAYOUT): layout/lofaz_slice.py layout/pcell.py
+$(LAYOUT): layout/lofaz_slice.py layout/pcell.py | kit
 	$(PYTHON) layout/lofaz_slice.py
 
 # The picture in doc/ is committed; this redraws it from the layout.
 picture: doc/lofaz_slice_layout.png
-doc/lofaz_slice_layout.png: $(LAYOUT) layout/snapshot.py
+doc/lofaz_slice_layout.png: $(LAYOUT) layout/snapshot.py | kit
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd gds=$(LAYOUT) -rd png=$@ -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -r layout/snapshot.py
 
 rules: $(LAYOUT)
@@ -42,23 +47,28 @@ rules: $(LAYOUT)
 
 # MAIN JOB
 # The whole-circuit ramp at tt, with its figures.
-ramp: setup encoder cir/lofaz_adc.spice
+ramp: setup kit encoder cir/lofaz_adc.spice layout
 	$(SIGNOFF) sim $(CONFIG) adc_ramp --corner tt
 
-test: setup encoder
+test: setup kit encoder
 	$(PYTHON) -m pytest -q tests
 	bash scripts/encoder_check.sh
 
-signoff: setup encoder cir/lofaz_adc.spice layout
+signoff: setup kit encoder cir/lofaz_adc.spice layout
 	$(SIGNOFF) run $(CONFIG)
 
 # LONGER SWEEPS
 # The ramp at every corner, outside CI; results go to doc/runs/.
-corners: setup encoder cir/lofaz_adc.spice
+corners: setup kit encoder cir/lofaz_adc.spice layout
 	mkdir -p doc/runs
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) adc_ramp --corner $$corner 2>&1 | tee doc/runs/adc_ramp_$$corner.txt; \
 	done
+
+# Each block's shortest bench at the crossings of supply, temperature and process, outside CI;
+# results go to doc/runs/crossings.md.
+crossings: setup kit encoder cir/lofaz_adc.spice layout
+	$(PYTHON) crossings/run_crossings.py
 
 clean:
 	rm -rf build
