@@ -71,13 +71,10 @@ run rtl "$rtl"
 # GATE LEVEL
 # The kit's cell models are compiled without -gspecify, so this run is zero-delay and
 # checks function and reset only. Timing belongs to the flow.
-if iverilog -g2012 -o "$work/cells.vvp" "$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v" \
-    >"$work/cells.compile.log" 2>&1; then
-  run gate "$netlist" "$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v"
-else
-  echo "gate-level run not possible: Icarus cannot read the kit's cell Verilog" \
-       "($cells/sg13g2_stdcell.v), see $work/cells.compile.log"
-fi
+iverilog -g2012 -o "$work/cells.vvp" "$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v" \
+    >"$work/cells.compile.log" 2>&1 \
+  || fail "Icarus cannot read the kit's cell Verilog ($cells/sg13g2_stdcell.v), see $work/cells.compile.log"
+run gate "$netlist" "$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v"
 
 # FIGURES
 # Vectors is the smallest count of any run, because every run must check them all.
