@@ -102,7 +102,8 @@ def report(corners, results, started, finished):
         "# Block benches at the crossings of the specification's ranges",
         "",
         f"We ran each block's shortest bench once at every corner below with `signoff sim {CONFIG} "
-        "BENCH --corner CORNER`, on the schematic with estimated wire loads, from commit "
+        "BENCH --corner CORNER`, with the drawn slice extracted (capacitance only) and the other "
+        "blocks on the schematic with estimated wire loads, from commit "
         f"{commit}{' with uncommitted changes' if dirty else ''}. The run started at "
         f"{started:%Y-%m-%d %H:%M} UTC and took {(finished - started).seconds // 60} minutes. "
         "The figures are those that signoff printed, and each row verdict is its own. A row "
@@ -141,7 +142,7 @@ def report(corners, results, started, finished):
 
 def main():
     corners = crossing_corners()
-    jobs = min(2, max(1, int(os.environ.get("JOBS", "2"))))
+    jobs = min(len(BENCHES), max(1, int(os.environ.get("JOBS", "2"))))
     LOGS.mkdir(parents=True, exist_ok=True)
     started = datetime.datetime.now(datetime.timezone.utc)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
