@@ -208,6 +208,19 @@ schematic unless they say extracted, and name their bench.
      - Minor
      - Every script takes the kit from ``$PDK_ROOT`` and stops with a clear error.
      - Build steps of ``.ci/run``
+   * - M2
+     - The plan's budgets were out of date: the clock takes 2.0 mW, vin sees about 4 pF, and
+       the track bandwidth is set by the p1 mode.
+     - Minor
+     - The plan's tables were updated. The ramp reads 5.71 mW at tt on the schematic slice
+       (``adc_ramp``), within the 6 mW budget.
+     - ``power``
+   * - M3
+     - The ramp takes 18 to 19 CPU minutes a run against 10.
+     - Minor, held
+     - Three attempts on the solver's options (``doc/attempts/ramp_cpu_time.md``). The best
+       that kept every code took 917 s and has run at tt only, so it is not in the bench.
+     - ``ramp_cpu_time`` (pending)
    * - M4
      - The open input gate's junctions on xp face the vin wells in p2 while Cn's face the
        tap.
@@ -220,3 +233,10 @@ schematic unless they say extracted, and name their bench.
      - Minor
      - The gates were not doubled (F2), so the first cut's drivers and p1e lead stand.
      - ``sampling_edge_lead_min`` and ``_max``
+   * - M6
+     - ``scripts/verilog_to_spice.py`` parsed Verilog in 533 lines where Yosys can write the
+       cell netlist itself.
+     - Minor
+     - Yosys writes it (``scripts/gates_to_spice.tcl``) from blackbox stubs in the kit's
+       SPICE port order, with the kit cells nested in the encoder's own scope.
+     - ``tests/test_kit_paths.py``; ``encoder_check`` on the gate netlist
