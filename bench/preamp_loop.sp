@@ -35,8 +35,8 @@ xcn1 gn xn cap_cmim w=7.1u l=7.1u
 xcn2 gn xn cap_cmim w=7.1u l=7.1u
 cbp xp 0 4f
 cbn xn 0 4f
-cwp gp 0 2f
-cwn gn 0 2f
+cwp gp 0 18f                                   ; top-plate wiring of the drawn slice
+cwn gn 0 18f
 xpre gp gn dp dn nbias avdd 0 lofaz_preamp
 xfp fp gp p1 p1b avdd 0 lofaz_switch wn=1u wp=6u
 xfn fn gn p1 p1b avdd 0 lofaz_switch wn=1u wp=6u
