@@ -34,104 +34,15 @@ elsewhere before the reference gate closes.
 
 ## Attempt 1: coarse precharge in the gap before p2
 
-A second ladder of 25 ohm segments (coarse taps cref1 to cref15) sits between the same
-reference pins. Each slice gets a third bottom-plate gate (nmos 8 um, pmos 16 um, well on
-the coarse tap) from its coarse tap to Cp's bottom plate, closed by a new phase pc. pc is
-NOR3 of clk, p1 and p2 behind two small inverters, so it rises after p1 falls and falls
-about 0.1 ns after p2 rises, and it stays low in the other half period.
-
-Prediction. At tt p1 falls 0.27 ns before p2 rises, and pc rises about 0.07 ns after p1, so
-the precharge has about 0.2 ns alone. The new gate adds about 40 fF to the bottom plate
-(220 fF in all) and closes with about 0.5 kohm, so its time constant is about 0.11 ns and
-e^-1.8, about 17 % of the step, is left when p2 rises. The coarse taps dip like the fine
-ones today, about 60 mV at that moment. A far slice is then up to 0.17 x 470 + 60, about
-140 mV, from its fine tap, and a mid-range one about 100 mV, against 250 to 470 mV today.
-The fine ladder's charge falls to about 30 %, and so does its error: about 5 mV at tt and
-9 mV at ff_cold, where the gap is shorter (187 ps). The row stays missed.
-
-| Corner | Predicted | Measured |
-|---|---|---|
-| tt | 5 mV | 22.4 mV |
-| ff_cold | 9 mV | 28.9 mV |
-
-Measured. The precharge never ran ahead of p2. NOR3, its inverter and the driver of a line
-as heavy as p2 put pc 0.34 ns behind p1 at tt, 0.07 ns after p2, because p2 is made from
-the same falling p1 through one stage fewer. The coarse gate then ran beside the reference
-gate for 0.28 ns and tied each fine tap to a coarse tap that dipped as far as it did, and
-pc opening at 0.28 ns gave the bottom plates a second, smaller kick that the fine taps
-still carried at 0.5 ns.
+Recorded in `ladder_tap_error_1.md`.
 
 ## Attempt 2: precharge from the phase requests
 
-The same coarse ladder and gate, with pc made from the requests instead of the lines: NOR3
-of clk, the p1 request and the p2 request. pc then starts about one stage after p1 falls
-and ends about one stage after p2 rises, since both requests lead their lines by the same
-two driver stages that pc has.
-
-Prediction. At tt the gap from p1 falling to p2 rising is 0.27 ns, and pc is expected to
-take about 0.1 ns of it, which leaves about 0.17 ns of precharge alone. With the 0.11 ns
-time constant of attempt 1, e^-1.5, about 21 % of the step, is left when p2 rises, plus a
-coarse dip of about 60 mV. A far slice is then about 0.21 x 470 + 60, 160 mV, from its
-fine tap, and a mid-range one 0.21 x 250 + 60, 110 mV. The fine ladder's charge and error
-fall to about 40 %: about 7 mV at tt and 11 mV at ff_cold. The row stays missed.
-
-| Corner | Predicted | Measured |
-|---|---|---|
-| tt | 7 mV | 26.2 mV |
-| ff_cold | 11 mV | 33.9 mV |
-
-Measured. pc never switched. The p2 request rises one stage after p1 falls, not two stages
-before p2, so NOR3 saw a window of about 0.1 ns and gave a runt pulse of 60 mV. The coarse
-gate stayed open, with its dummies on, and the figure shows what about 50 fF more on each
-bottom plate costs: 30 % more charge gave 48 % more error at tt, because the remainder at
-0.5 ns sits on the slow tail of the decay.
-
-Both attempts show that a precharge cannot run ahead of p2 with today's phases. pc and p2
-are made from p1 falling through the same kind of driver chain, so any precharge phase
-needs p2 to wait for it. Three time constants of the coarse gate and the coarse ladder's
-own dip need 0.4 to 0.5 ns at tt, and about 0.6 ns at ss_cold. Taken from the compare phase,
-that brings the latch window at ss_hot from 1.05 ns to below its 0.8 ns row. Kept lclk at
-its time instead, the fine gate would close only 0.16 ns before the latch fires, and the
-coarse ladder's error would reach the decision.
+Recorded in `ladder_tap_error_2.md`.
 
 ## Attempt 3: bottom-plate gates without dummies
 
-The four gates on the bottom plates (input and reference gates of Cp and Cn) lose their
-half-size dummies. Those dummies buy nothing here. Each of these gates opens while the
-other bottom-plate gate is about to drive the plate, and the top plate then floats, so the
-charge a gate leaves on its plate never reaches the stored charge. The feedback gates keep
-their dummies, since they set the sampling instant.
-
-Prediction. The capacitance that the tap charges was taken from the kit's models at 0.6 V
-(ngspice, tt, one device at a time):
-
-| On Cp's bottom plate in p2 | fF |
-|---|---|
-| Cp in series with the preamp input | 60 |
-| Input gate, nmos and pmos drains (off) | 21 |
-| Input gate dummies, both on in p2 | 30 |
-| Reference gate, nmos drain, and its dummies' junctions and overlaps | 15 |
-| Wiring | 4 |
-| Total | 130 |
-
-The pmos junctions whose well is the tap itself are left out, since their charge circulates
-between the plate and the tap. Attempt 2 added about 51 fF and raised the error 1.48 times,
-an exponent of ln 1.48 / ln 1.39, about 1.2. Taking away about 41 fF (130 to 89 fF) then
-gives 0.685^1.2, about 0.64 of today's error: about 11 mV at tt and 19 mV at ff_cold. The
-row stays missed.
-
-| Corner | Predicted | Measured |
-|---|---|---|
-| tt | 11 mV | 10.7 mV |
-| ff_cold | 19 mV | 26.7 mV |
-
-Measured. At tt the prediction held (17.7 to 10.7 mV). At ff_cold the figure moved only
-from 29.0 to 26.7 mV. There lclk rises 0.38 ns after p2, so the 0.5 ns point falls inside
-the latch's kickback, and the bottom plates are within 3 to 5 mV of their taps already at
-0.3 ns. What is left at ff_cold is that small remainder through gates of about half the tt
-resistance, plus the kickback, and neither depends much on the dummies. Without the
-reference gates' dummies p2 and p2b carry less load, so p2 rose 80 ps earlier at tt and
-55 ps earlier at ff_cold, and lclk with it.
+Recorded in `ladder_tap_error_3.md`.
 
 ## On the slice with its gate bodies on the driven side
 
