@@ -21,63 +21,93 @@ correction turns the thermometer code into binary.
                                                                   +----------+
 ```
 
-The circuit is a first cut on schematic: every block is on transistors and the whole
-circuit converts a ramp at tt. Nothing is drawn yet.
+The comparator slice is drawn, and every bench that holds a slice simulates its extracted
+netlist (capacitance only). The ladder, bias, clock generator and encoder are still
+schematic with estimated wire loads. The bottom-plate gates of each slice have both bodies
+on their driven side, the nmos in an isolated p-well, so they stay strong in mid-range at
+the slow cold corner. The wells' isolboxes sit one level above the slice, in
+`cir/lofaz_slice_wells.spice`.
+
+![Slice layout](doc/lofaz_slice_layout.png)
+
+The slice is 97.9 um by 25.5 um, so fifteen slices stack in a column of 383 um beside the
+ladder (`doc/layout.md`).
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, simulated in ngspice 45
-by the whole sign-off run (`signoff run signoff/lofaz.toml`) that `.ci/run` made on a clean
-clone of commit bad18b4 on 2026-12-25. That run took 22 minutes on 8 cores (147 CPU
-minutes) and ended SIGNOFF OPEN, with every failure listed in `signoff/pending`. None comes from an
-extracted layout, and the error-and-noise model is not built yet.
+The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of
+commit f17e822 on 2026-12-25, with an empty HOME. It took 37 minutes on 8 cores (240 CPU
+minutes), with a crossings run sharing the machine. `signoff/lofaz.toml` ended SIGNOFF
+OPEN, with every failure listed in `signoff/pending`, and `signoff/lofaz_slice.toml` ended
+SIGNOFF PASS. The Source column says what was simulated: "extracted" is the drawn slice
+extracted by Magic (capacitance only) with the other blocks on the schematic, "schematic"
+has no slice in it. signoff words every figure of the models configuration "on the
+schematic", but each run's netlist holds the extracted slice; `decision_time` at ss_cold
+reads 0.869 ns there, as in the drawn slice's own run, against 0.714 ns on the slice's
+schematic. The error-and-noise model is not built yet.
 
-| Row | Limit | Value | Corner |
-|---|---|---|---|
-| Residual offset sigma (`offset_sigma`), 30 mismatch samples | at most 5 mV | 2.13 mV; 2.12 mV | ss_cold; ss_hot |
-| Latch decision time, 7.8 mV at the slice input (`decision_time`) | at most 1.6 ns | 0.735 ns (worst) | ss_cold |
-| Auto-zero loop phase margin (`preamp_phase_margin`) | at least 60 deg | 97.3 deg (worst) | ss_cold |
-| Max \|DNL\| on the 128-sample ramp (`dnl_typical`) | at most 0.5 LSB | 0.067 LSB | tt |
-| Codes present on the ramp (`codes_present`) | 16 | 16 | every corner |
-| Falling code steps on the ramp (`code_reversals`) | 0 | 0 | every corner |
-| Power (`power`) | at most 8 mW | 5.69 mW | tt |
-| Codes present at 350 MS/s (`codes_present_350`, stretch) | 16 | 16 | tt |
-| Encoder bench failures (`encoder_bench`) | 0 | 0 of 32,788 vectors | Icarus, RTL and gates |
-| Unknown encoder outputs after reset (`encoder_reset`) | 0 | 0 | Icarus, RTL and gates |
-| Model yield, model SNDR, agreement, encoder slack and routing | | not built yet | |
+| Row | Limit | Value | Corner | Source |
+|---|---|---|---|---|
+| Residual offset sigma (`offset_sigma`), 30 mismatch samples | at most 5 mV | 1.63 mV; 1.67 mV | ss_cold; ss_hot | extracted |
+| Latch decision time, 7.8 mV at the slice input (`decision_time`) | at most 1.6 ns | 0.869 ns (worst) | ss_cold | extracted |
+| Auto-zero loop phase margin (`preamp_phase_margin`) | at least 60 deg | 96.7 deg (worst) | ff_cold | schematic |
+| Max \|DNL\| on the 128-sample ramp (`dnl_typical`) | at most 0.5 LSB | 0.067 LSB | tt | extracted |
+| Codes present on the ramp (`codes_present`) | 16 | 16 | every corner | extracted |
+| Falling code steps on the ramp (`code_reversals`) | 0 | 0 | every corner | extracted |
+| Power (`power`) | at most 8 mW | 5.79 mW | tt | extracted |
+| Codes present at 350 MS/s (`codes_present_350`, stretch) | 16 | 16 | tt | extracted |
+| Encoder bench failures (`encoder_bench`) | 0 | 0 of 32,788 vectors | Icarus, RTL and gates | logic |
+| Unknown encoder outputs after reset (`encoder_reset`) | 0 | 0 | Icarus, RTL and gates | logic |
+| Model yield, model SNDR, agreement, encoder slack and routing | | not built yet | | |
 
-The project's own rows:
+The drawn slice alone (`signoff/lofaz_slice.toml`):
 
-| Row | Limit | Value | Corner |
-|---|---|---|---|
-| Repeated inputs of the offset search that decide differently | 0 | 0 in 60 samples | ss_cold, ss_hot |
-| Threshold shift after a full-scale step (`slice_recovery`) | at most 3.1 mV | 0.25 to 0.5 mV; 8.75 mV; 32 mV or more | tt and ff; ss_hot; ss_cold (unmet) |
-| Tap error 0.5 ns after p2 (`ladder_kick`) | at most 1 mV | 17.5 to 28.5 mV | every corner (unmet) |
-| Latch alone, 23 mV through 3.5 kohm at the preamp's common mode | at most 0.8 ns | 0.783 ns | ss_cold |
-| p1 and p2 non-overlap | at least 100 ps | 187 ps | ff_cold |
-| p1e falling ahead of p1 | 50 to 150 ps | 52.9 to 122 ps | ff_cold to ss_cold |
-| Latch window in the whole circuit | at least 0.8 ns | 1.05 ns | ss_hot |
+| Check or row | Limit | Value |
+|---|---|---|
+| DRC, the kit's KLayout deck | 0 errors | 0 |
+| LVS, Magic and netgen | match | match, 13 ports, each isolated p-well as its nmos body |
+| Wiring extracted | | 258 fF |
+| `decision_time`, extracted | at most 1.6 ns | 0.49, 0.87, 0.84, 0.31, 0.36 ns at tt, ss_cold, ss_hot, ff_cold, ff_hot |
+| LU.b, own script (`latchup_tie_reach`) | 0 areas | 0 |
+| Wide-metal spacing, own script (`wide_metal_spacing`) | 0 places | 0 |
+| Planted layout fault (`tie_row_short`) | caught | caught by `latchup_tie_reach` |
 
-Other figures of the same run: INL of 0.09 to 0.18 LSB over the corners on the ramp, DNL of
-at most 0.10 LSB at every corner, A alpha of 2.2 to 2.5 in `slice_offset` at the slow
-corners (the plan asked for 3), and 2.0 mW of the 5.69 mW in the clock generator and its
-phase lines at tt. In `slice_decision` at ss_cold, where each small input follows a large
-one of the other sign, A alpha reads only 1.19 because the slice keeps part of the previous
-sample (see `doc/attempts/recovery_shift.md`).
+The project's own rows on the macro:
 
-A ramp run at tt took 1076 s of ngspice analysis time in that run, with eight runs sharing
-the machine, which is above the 10 CPU minutes asked. The encoder's 1262 transistors cost
-about 60 % of every run. Three attempts on the solver's options are recorded in
-`doc/attempts/ramp_cpu_time.md`. The best that kept every code took 916.9 s, and it is not
-in the bench yet because it has run at tt only.
+| Row | Limit | Value | Corner | Source |
+|---|---|---|---|---|
+| Threshold shift after a full-scale step (`recovery_shift`) | at most 3.1 mV | 0.49, 11.2, 3.9, 0, 0.24 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot (unmet) | extracted |
+| Tap error 0.5 ns after p2 (`ladder_tap_error`) | at most 1 mV | 17.5 to 29.4 mV | every corner (unmet, out of reach) | extracted |
+| Tap error at the sampling instant (`ladder_sample_error`) | at most 1 mV | 15.4 to 20.7 mV | every corner (unmet, out of reach) | extracted |
+| Repeated inputs of the offset search that decide differently | 0 | 0 in 60 samples | ss_cold, ss_hot | extracted |
+| Latch alone, 23 mV through 3.5 kohm at the preamp's common mode | at most 0.8 ns | 0.783 ns | ss_cold | schematic |
+| Non-overlap of the input and reference gates, every device pair | at least 100 ps | 173 ps | ff_cold | schematic |
+| p1e falling ahead of p1 | 50 to 150 ps | 52.9 to 122 ps | ff_cold to ss_cold | schematic |
+| Latch window in the whole circuit | at least 0.8 ns | 0.98 ns | ss_hot | extracted |
+| Planted clock fault (`p1_request_upsized`) | caught | caught by `sampling_edge_lead_min` | ff_cold | schematic |
 
-`make crossings` runs each block's shortest bench once at eight corners that cross the
-specification's ranges (supply against process and temperature, and the passives against
-the MOS), outside CI, and writes `doc/runs/crossings.md`. Its first run (schematic, before
-the drawn slice joined the benches) found no operating point for `slice_recovery` at
-ss 1.32 V -40 C and fs 1.08 V -40 C, nor for `ladder_kick` at fs 1.08 V -40 C. The tap
-error missed its 1 mV at every crossing, as at the locked corners, and the recovery shift
-read 31.75 mV with ss MOS and bcs passives at 1.08 V -40 C. Every other row held.
+Other figures of the same run: INL of 0.07 to 0.14 LSB and DNL of at most 0.10 LSB on the
+ramp at every corner, 4.7 to 7.0 mW over the corners, and A alpha of 1.52 to 2.29 in
+`slice_decision` (1.52 at ss_cold, where each small input follows a large one of the other
+sign and the slice keeps part of the previous sample). The code transitions of the ramp at
+tt sit 16 to 22 mV above the ideal taps, the same for every code (`signoff/pending`).
+
+Each ramp run took 1488 to 1757 s of ngspice analysis time in that run, above the 10 CPU
+minutes asked. The encoder's 1262 transistors cost about 60 % of every run. Three attempts
+on the solver's options are recorded in `doc/attempts/ramp_cpu_time.md`.
+
+The slice's memory of the previous sample is the main open item. Putting both bodies of
+every bottom-plate gate on its driven side brought the shift at ss_cold from 55 mV to
+11.2 mV, and what is left comes from the common mode of the top plates, which the auto-zero
+loop returns only through the preamp loads (`doc/attempts/recovery_shift.md`). Both tap
+rows carry three attempts each and are held as out of reach
+(`doc/attempts/ladder_tap_error.md`, `doc/attempts/ladder_sample_error.md`).
+
+`make crossings` ran each block's shortest bench once, outside CI, at eight corners that
+cross the specification's ranges, with the drawn slice extracted (`doc/runs/crossings.md`,
+commit b02931d). `slice_recovery` found no operating point at fs 1.08 V -40 C, the
+recovery shift read 6.8 mV with ss MOS and bcs passives at 1.08 V -40 C, and both tap rows
+missed at every crossing. Every other bench ran and every other row held.
 
 ## Ports
 
@@ -108,7 +138,8 @@ read.
 | `cir/lofaz_switch.spice` | transmission gate with half-size dummies |
 | `cir/lofaz_preamp.spice` | resistively loaded nmos pair, 150 uA tail |
 | `cir/lofaz_latch.spice` | StrongARM latch and SR latch |
-| `cir/lofaz_slice.spice` | Cp, Cn, switches, preamp and latch |
+| `cir/lofaz_slice.spice` | Cp, Cn, switches, replica gate, preamp and latch; drawn by `layout/lofaz_slice.py` |
+| `cir/lofaz_slice_wells.spice` | isolboxes of the slice's two isolated p-wells, one level above the slice |
 | `cir/lofaz_clkgen.spice` | two-phase non-overlap generator from sg13g2_stdcell cells |
 | `rtl/lofaz_encoder.sv` | encoder, synthesised by `rtl/lofaz_encoder.tcl` and written on transistors by `scripts/gates_to_spice.tcl` |
 | `cir/lofaz_adc.spice` | top netlist, typed out by `scripts/top_netlist.py` |
@@ -120,7 +151,8 @@ review findings in `doc/design_review.rst`.
 ## Running
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Yosys with read_slang,
-Icarus Verilog, Python 3 and `signoff`, the sign-off command of this workplace. Only a run
+Icarus Verilog, KLayout, Python 3 with numpy and gdstk, and `signoff`, the sign-off command
+of this workplace. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`.
 
@@ -128,6 +160,9 @@ failed is listed in `signoff/pending`.
 |---|---|
 | `make` | the whole-circuit ramp at tt, with its figures |
 | `make test` | pytest and the encoder testbench (the test command) |
+| `make layout` | the slice's GDS in `build/layout/` (never committed) |
+| `make picture` | redraws `doc/lofaz_slice_layout.png` from the GDS |
+| `make rules` | the own LU.b and wide-metal spacing script on the slice |
 | `make signoff` | `signoff run signoff/lofaz.toml` |
 | `make corners` | the ramp at every corner, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI, into `doc/runs/crossings.md` |
