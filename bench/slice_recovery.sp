@@ -129,7 +129,12 @@ while step < 11
   alter @vs7[pwl] = [ 0 $&before7 10.6n $&before7 10.7n $&after7 ]
   alter @vs7[dc] = $&before7
   tran 20p 17.5n
+  let supply = -10
   meas tran supply find v(avdd) at=17.4n
+  if supply lt 0
+    echo "slice_recovery: no supply level read"
+    quit 1
+  end
   foreach k 1 2 3 4 5 6 7
     let index = $k - 1
     let level = -10

@@ -29,3 +29,7 @@ body effect because its well sits at avdd.
 The worst on-resistance at ss_cold is now 2.7 kohm at 0.55 V, and 0.9 kohm at ss_hot
 (`design/switch_sweep.py`, row `input`). The price is about twice the gate load on p1,
 p1b, p2 and p2b, and more junction capacitance on vin.
+
+The nmos of every bottom-plate gate later moved into an isolated p-well with its body on the
+driven side as well, which brought the worst on-resistance at ss_cold to 1.6 kohm at 0.55 V
+(`design/switch_sweep.py`, row `input`; the first cut's gate is row `first_cut`).
