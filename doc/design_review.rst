@@ -206,8 +206,9 @@ schematic unless they say extracted, and name their bench.
    * - M1
      - Two scripts named the kit by its install path.
      - Minor
-     - Every script takes the kit from ``$PDK_ROOT`` and stops with a clear error.
-     - Build steps of ``.ci/run``
+     - Every script takes the kit from ``$PDK_ROOT`` and stops with a clear error when it is
+       unset or wrong.
+     - ``tests/test_kit_paths.py``; build steps of ``.ci/run``
    * - M2
      - The plan's budgets were out of date: the clock takes 2.0 mW, vin sees about 4 pF, and
        the track bandwidth is set by the p1 mode.
