@@ -36,8 +36,10 @@ ladder (`doc/layout.md`).
 ## Results
 
 The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of
-commit f17e822 on 2026-12-25, with an empty HOME. It took 37 minutes on 8 cores (240 CPU
-minutes), with a crossings run sharing the machine. `signoff/lofaz.toml` ended SIGNOFF
+commit fa7174c on 2026-12-25, with an empty HOME. It took 36 minutes on 8 cores with
+nothing else running, and its six ramp runs alone took 154 CPU minutes of ngspice analysis
+time. An earlier CI run of f17e822, which differs only in documents and in one bench
+check, gave the same figures. `signoff/lofaz.toml` ended SIGNOFF
 OPEN, with every failure listed in `signoff/pending`, and `signoff/lofaz_slice.toml` ended
 SIGNOFF PASS. The Source column says what was simulated: "extracted" is the drawn slice
 extracted by Magic (capacitance only) with the other blocks on the schematic, "schematic"
@@ -92,7 +94,7 @@ ramp at every corner, 4.7 to 7.0 mW over the corners, and A alpha of 1.52 to 2.2
 sign and the slice keeps part of the previous sample). The code transitions of the ramp at
 tt sit 16 to 22 mV above the ideal taps, the same for every code (`signoff/pending`).
 
-Each ramp run took 1488 to 1757 s of ngspice analysis time in that run, above the 10 CPU
+Each ramp run took 1396 to 1676 s of ngspice analysis time in that run, above the 10 CPU
 minutes asked. The encoder's 1262 transistors cost about 60 % of every run. Three attempts
 on the solver's options are recorded in `doc/attempts/ramp_cpu_time.md`.
 
