@@ -24,8 +24,7 @@ at the sampling instant.
 
 Input and reference switches went from nmos 4 um and pmos 8 um (well on avdd) to 8 um and
 16 um with the well on the driven side, which brought the mid-range on-resistance at
-ss_cold from 19 kohm to 2.7 kohm. This is the design that stands. On the drawn slice, extracted, the CI runs of commits f17e822 and
-fa7174c read 11.2 mV at ss_cold, 3.9 mV at ss_hot and at most 0.49 mV at tt, ff_cold and ff_hot.
+ss_cold from 19 kohm to 2.7 kohm. These sizes and wells were kept in attempts 2 to 5.
 
 | Corner | Worst shift |
 |---|---|
@@ -96,8 +95,8 @@ tap side 2.5 mV of the opposite sign, and the top plates 3.0 mV. Its top plates 
 29 mV above the still slice's in common mode and fall at about 60 mV/ns, which drags both
 bottom plates through their gates.
 
-This is the design that stands. On the drawn slice, extracted, the CI runs of commits f17e822 and
-fa7174c read 11.2 mV at ss_cold, 3.9 mV at ss_hot and at most 0.49 mV at tt, ff_cold and ff_hot.
+This is the design that stands. On the drawn slice, extracted, the CI runs of commits
+f17e822 and fa7174c read 11.2 mV at ss_cold, 3.9 mV at ss_hot and at most 0.49 mV at tt, ff_cold and ff_hot.
 
 ## Where this leaves the row
 
