@@ -24,7 +24,7 @@ at the sampling instant.
 
 Input and reference switches went from nmos 4 um and pmos 8 um (well on avdd) to 8 um and
 16 um with the well on the driven side, which brought the mid-range on-resistance at
-ss_cold from 19 kohm to 2.7 kohm. These sizes and wells were kept in attempts 2 to 5.
+ss_cold from 19 kohm to 2.7 kohm. Attempts 2 to 5 start from these sizes and wells.
 
 | Corner | Worst shift |
 |---|---|
