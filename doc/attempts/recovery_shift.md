@@ -22,6 +22,8 @@ at the sampling instant.
 
 ## Attempt 1: wider bottom-plate switches, pmos wells on the driven side
 
+Attempts 1 to 3 were recorded without a prediction beside their figures.
+
 Input and reference switches went from nmos 4 um and pmos 8 um (well on avdd) to 8 um and
 16 um with the well on the driven side, which brought the mid-range on-resistance at
 ss_cold from 19 kohm to 2.7 kohm. Attempts 2 to 5 start from these sizes and wells.
