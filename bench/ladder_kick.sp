@@ -139,8 +139,8 @@ foreach edge 2 5
     let worst = max(worst, abs(after - bottom - $tap*(top - bottom)/16))
   end
 
-* The taps move by up to 1 mV/ps around this crossing, and the feedback pmos freezes the
-* top plates 10 to 25 ps after it, so this figure follows the phases' timing closely.
+  * The taps move by up to 1 mV/ps around this crossing, and the feedback pmos freezes the
+  * top plates 10 to 25 ps after it, so this figure follows the phases' timing closely.
   let top = -1
   let bottom = -1
   meas tran top find v(vrp) at=$&p1e_at

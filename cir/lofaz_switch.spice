@@ -2,7 +2,7 @@
 * sizes and bodies come from the instance
 * bottom-plate gates: both bodies on the driven side a, the nmos in an isolated p-well
 * (isolbox one level up), which removes the body effect in mid-range at ss_cold
-* feedback and restore gates: nwell on avdd, pwell on vss
+* feedback gates: nwell on avdd, pwell on vss
 xmn a on b pwell sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
 xmp a onb b nwell sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
 
