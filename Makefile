@@ -6,7 +6,7 @@ KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT := build/layout/lofaz_slice.gds
 
-.PHONY: all ramp setup kit encoder layout picture rules test signoff corners crossings clean
+.PHONY: all ramp setup kit encoder layout picture rules test signoff corners crossings flow clean
 
 all: ramp
 
@@ -69,6 +69,12 @@ corners: setup kit encoder cir/lofaz_adc.spice layout
 # results go to doc/runs/crossings.md.
 crossings: setup kit encoder cir/lofaz_adc.spice layout
 	$(PYTHON) crossings/run_crossings.py
+
+# ENCODER FLOW
+# The stock OpenROAD flow on the encoder, outside signoff, into build/encoder_flow/
+flow: setup kit
+	$(PYTHON) -m pytest -q flow
+	bash flow/encoder.sh
 
 clean:
 	rm -rf build
