@@ -51,7 +51,7 @@ ramp: setup kit encoder cir/lofaz_adc.spice layout
 	$(SIGNOFF) sim $(CONFIG) adc_ramp --corner tt
 
 test: setup kit encoder
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests flow
 	bash scripts/encoder_check.sh
 
 signoff: setup kit encoder cir/lofaz_adc.spice layout
@@ -73,7 +73,6 @@ crossings: setup kit encoder cir/lofaz_adc.spice layout
 # ENCODER FLOW
 # The stock OpenROAD flow on the encoder, outside signoff, into build/encoder_flow/
 flow: setup kit
-	$(PYTHON) -m pytest -q flow
 	bash flow/encoder.sh
 
 clean:
