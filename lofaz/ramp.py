@@ -63,8 +63,8 @@ def phase_timing(time, record, threshold, start, stop):
     return min(gaps), min(windows)
 
 
-def paired_codes(record, threshold):
-    """Codes read after reset, each with the input at its own sampling instant."""
+def sampled_codes(record, threshold, samples):
+    """Codes read after reset, with the sampling instant and the read time of each."""
     time = record["time"]
     release = lin.rising_edges(time, record["v(rst_n)"], threshold)
     clk_rise = lin.rising_edges(time, record["v(clk)"], threshold)
@@ -77,9 +77,9 @@ def paired_codes(record, threshold):
 
     # codes count from the first that follows a real decision after reset
     reads = clk_rise[clk_rise > release[0] + SETTLE_PERIODS * period]
-    if reads.size < SAMPLES:
-        raise lin.RecordError(f"record holds {reads.size} code reads, the ramp needs {SAMPLES}")
-    reads = reads[:SAMPLES]
+    if reads.size < samples:
+        raise lin.RecordError(f"record holds {reads.size} code reads, {samples} are needed")
+    reads = reads[:samples]
     bits = [lin.sample(time, record[f"v(code{k})"], reads) for k in range(lin.BITS)]
     codes = lin.codes_from_bits(bits, threshold)
 
@@ -90,7 +90,13 @@ def paired_codes(record, threshold):
         if before.size == 0:
             raise lin.RecordError(f"no sampling instant before the read at {read:.4g} s")
         sampled_at.append(before[-1])
-    inputs = lin.sample(time, record["v(vin)"], np.array(sampled_at))
+    return codes, np.array(sampled_at), reads
+
+
+def paired_codes(record, threshold, samples=SAMPLES):
+    """Codes read after reset, each with the input at its own sampling instant."""
+    codes, sampled_at, reads = sampled_codes(record, threshold, samples)
+    inputs = lin.sample(record["time"], record["v(vin)"], sampled_at)
     return codes, inputs, reads
 
 
