@@ -175,11 +175,15 @@ def run(folder, header, netlist, vdd, dvdd, amplitude=AMPLITUDE, fsample=FSAMPLE
 
     # The kit's start-up file names its OSDI models through $PDK, which need not name this kit
     # in the caller's shell, so PDK is set for ngspice alone.
-    kit = Path(os.environ["PDK_ROOT"])
-    shutil.copyfile(kit / KIT_INIT, folder / ".spiceinit")
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", DECK_FILE], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    try:
+        shutil.copyfile(Path(os.environ["PDK_ROOT"]) / KIT_INIT, folder / ".spiceinit")
+        environment = dict(os.environ, PDK="ihp-sg13g2")
+        done = subprocess.run(["ngspice", "-b", DECK_FILE], cwd=folder, env=environment,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except KeyError:
+        raise SimulationError("PDK_ROOT is not set") from None
+    except OSError as error:
+        raise SimulationError(f"ngspice could not start: {error}") from None
     (folder / LOG_FILE).write_text(done.stdout)
 
     errors = [line.strip() for line in done.stdout.splitlines() if ERROR.search(line)]

@@ -215,3 +215,9 @@ def test_run_fails_without_analysis_time(tmp_path, fake_kit, monkeypatch):
     fake_ngspice(monkeypatch, "Note: Simulation executed from .control section\n", columns)
     with pytest.raises(sine.SimulationError, match="analysis time"):
         sine.run(tmp_path / "run", "/h", "/n", 1.2, 1.2)
+
+
+def test_run_fails_without_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(sine.SimulationError, match="could not start"):
+        sine.run(tmp_path / "run", "/h", "/n", 1.2, 1.2)
