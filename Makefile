@@ -6,7 +6,7 @@ KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT := build/layout/lofaz_slice.gds
 
-.PHONY: all ramp setup kit encoder layout picture rules test signoff corners crossings flow clean
+.PHONY: all ramp setup kit encoder layout picture plots rules test signoff corners crossings flow clean
 
 all: ramp
 
@@ -41,6 +41,15 @@ $(LAYOUT): layout/lofaz_slice.py layout/pcell.py | kit
 picture: doc/lofaz_slice_layout.png
 doc/lofaz_slice_layout.png: $(LAYOUT) layout/snapshot.py | kit
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd gds=$(LAYOUT) -rd png=$@ -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -r layout/snapshot.py
+
+# The datasheet's plots, from the records of a whole sign-off run (RUN=its build/signoff/lofaz).
+RUN ?= build/signoff/lofaz
+plots: setup
+	mkdir -p doc/plots
+	$(PYTHON) scripts/plots.py ramp $(RUN)/spec/adc_ramp/tt/codes.txt doc/plots/ramp_linearity.png
+	$(PYTHON) scripts/plots.py yield $(RUN)/spec/model/ss_cold_sample_1/trials.txt doc/plots/model_yield_ss_cold.png
+	$(PYTHON) scripts/plots.py spectrum $(RUN)/spec/agreement/tt/transistor_codes.txt \
+	  $(RUN)/spec/agreement/tt/model_codes.txt 31 doc/plots/sine_spectrum.png
 
 rules: $(LAYOUT)
 	$(PYTHON) layout/rules.py $(LAYOUT) --cell lofaz_slice

@@ -23,13 +23,13 @@ SUPPLIES = [("v(avdd)", "i(vavdd)"), ("v(dvdd)", "i(vdvdd)"),
             ("v(vrp_s)", "i(vrefp)"), ("v(vrn_s)", "i(vrefn)")]
 
 
-def average_power(time, record, start, stop):
-    """Mean of V x I delivered by every bench supply and reference source, in W."""
+def average_power(time, record, start, stop, supplies=SUPPLIES):
+    """Mean of V x I delivered by the given bench supplies and reference sources, in W."""
     if not time[0] <= start < stop <= time[-1]:
         raise lin.RecordError(f"power window {start:.3g} .. {stop:.3g} s outside the record")
     grid = np.linspace(start, stop, 20001)
     total = np.zeros_like(grid)
-    for volts, amps in SUPPLIES:
+    for volts, amps in supplies:
         # ngspice gives the current into the source's positive node
         total += -np.interp(grid, time, record[volts]) * np.interp(grid, time, record[amps])
     return float(np.mean(0.5 * (total[1:] + total[:-1])))
@@ -112,6 +112,9 @@ def figures(record):
         "codes_present": present,
         "code_reversals": lin.reversals(codes),
         "power_mw": 1e3 * average_power(time, record, reads[0], reads[-1]),
+        "power_avdd_mw": 1e3 * average_power(time, record, reads[0], reads[-1], SUPPLIES[:1]),
+        "power_dvdd_mw": 1e3 * average_power(time, record, reads[0], reads[-1], SUPPLIES[1:2]),
+        "power_reference_mw": 1e3 * average_power(time, record, reads[0], reads[-1], SUPPLIES[2:]),
     }
     if present == 2**lin.BITS:
         result["inl_max_lsb"] = lin.worst(lin.endpoint_inl(lin.transition_levels(codes, inputs)))

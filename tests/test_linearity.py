@@ -134,6 +134,9 @@ def test_power_sums_every_source():
               "v(vrn_s)": 0.35 * ones, "i(vrefn)": 1.25e-3 * ones}
     expected = 1.2 * 3e-3 + 0.5 * 1.25e-3
     assert ramp.average_power(time, record, 0, 1e-6) == pytest.approx(expected)
+    assert ramp.average_power(time, record, 0, 1e-6, ramp.SUPPLIES[:1]) == pytest.approx(2.4e-3)
+    assert ramp.average_power(time, record, 0, 1e-6, ramp.SUPPLIES[1:2]) == pytest.approx(1.2e-3)
+    assert ramp.average_power(time, record, 0, 1e-6, ramp.SUPPLIES[2:]) == pytest.approx(0.625e-3)
 
 
 def test_phase_timing_reads_gaps_and_window():

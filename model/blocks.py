@@ -1,0 +1,301 @@
+"""Ladder instances, preamp noise, capacitors and alpha, each from its own small deck."""
+
+import re
+
+import numpy as np
+
+from lofaz import linearity as lin
+from model import spice
+
+BOLTZMANN = 1.380649e-23
+LADDERS = 8
+TAPS = 15
+VREFN, VREFP = 0.35, 0.85
+LSB_VOLTS = (VREFP - VREFN) / 16
+
+
+def ladder_deck(corner):
+    lines = ["Lofaz model: ladder instances", f".include {corner.header}", f".include {corner.netlist}", ""]
+    for n in range(LADDERS):
+        taps = " ".join(f"l{n}r{k}" for k in range(1, TAPS + 1))
+        lines += [f"vrp{n} l{n}p_s 0 {VREFP}", f"rrp{n} l{n}p_s l{n}p 2",
+                  f"vrn{n} l{n}n_s 0 {VREFN}", f"rrn{n} l{n}n_s l{n}n 2",
+                  f"xladder{n} l{n}p l{n}n {taps} 0 lofaz_ladder"]
+    lines += [".control", "set noaskquit", "op"]
+    for n in range(LADDERS):
+        for node, name in [(f"l{n}p", f"top_{n}"), (f"l{n}n", f"bottom_{n}")] + \
+                          [(f"l{n}r{k}", f"tap_{n}_{k}") for k in range(1, TAPS + 1)]:
+            lines += [f"let v = v({node})", f'echo "{name} = $&v"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ladder(corner, folder):
+    """Tap voltages of every instance; segment mismatch from the steps between taps."""
+    log = spice.run(folder, "ladder", ladder_deck(corner))
+    names = [f"tap_{n}_{k}" for n in range(LADDERS) for k in range(1, TAPS + 1)]
+    names += [f"{end}_{n}" for n in range(LADDERS) for end in ("top", "bottom")]
+    values = spice.figures(log, names)
+    taps = np.array([[values[f"tap_{n}_{k}"] for k in range(1, TAPS + 1)] for n in range(LADDERS)])
+    share = np.arange(1, TAPS + 1) / 16
+    ideal = VREFN + (VREFP - VREFN) * share
+    ends = np.array([[values[f"bottom_{n}"], values[f"top_{n}"]] for n in range(LADDERS)])
+    divided = ends[:, :1] + (ends[:, 1:] - ends[:, :1]) * share
+    # the 14 inner segments; the two end ones also carry the reference's series resistance
+    steps = np.diff(taps, axis=1)
+    relative = steps / steps.mean(axis=1, keepdims=True) - 1
+    return {"tap_error": (taps - ideal).mean(axis=0),
+            "divider_error": (taps - divided).mean(axis=0),
+            "segment_sigma": float(relative.std(ddof=1)),
+            "taps": taps}
+
+
+def bias_point(corner, folder):
+    """nbias of one bias block at its operating point, the starting level of the slice run."""
+    text = "\n".join(["Lofaz model: bias point", f".include {corner.header}", f".include {corner.netlist}",
+                      "vavdd avdd 0 {vdd}", "ibias avdd ibias 20u", "xbias ibias nbias 0 lofaz_bias",
+                      ".control", "op", "let level = v(nbias)", 'echo "nbias = $&level"', ".endc", ".end"])
+    return spice.figures(spice.run(folder, "bias", text + "\n"), ["nbias"])["nbias"]
+
+
+def slice_point(corner, folder, nbias):
+    """Operating point of one slice at mid-range: starting guesses for the many-slice decks."""
+    text = "\n".join([
+        "Lofaz model: one slice's operating point", f".include {corner.header}", f".include {corner.netlist}",
+        ".option reltol=1e-3 noopiter",
+        "vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}", "ibias avdd ibias 20u", "xbias ibias nbias 0 lofaz_bias",
+        "vtap tap_s 0 0.6", "rtap tap_s ref 100", "vin in_s 0 0.6", "rin in_s in 50",
+        "vclk clk 0 {dvdd}",
+        "xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd 0 lofaz_clkgen",
+        "xslice in ref p1 p1b p1e p1eb p2 p2b lclk nbias t avdd 0 lofaz_slice",
+        "xwells in ref avdd 0 lofaz_slice_wells", "ct t 0 20f",
+        f".nodeset v(ibias)={nbias:.4f} v(nbias)={nbias:.4f} v(in)=0.6 v(ref)=0.6",
+        ".control", "op", "print all", ".endc", ".end"])
+    log = spice.run(folder, "slice_point", text + "\n")
+    found = {name: float(value) for name, value in
+             re.findall(r"^xslice\.(\S+) = (\S+)$", log, re.MULTILINE)}
+    if "gp" not in found or "dp" not in found:
+        raise spice.SimulationError("the one-slice operating point printed no slice nodes")
+    return found
+
+
+def slice_guesses(point, instance, level):
+    """.nodeset lines for one slice instance; nodes on the input and tap sides take its level."""
+    values = {name: (level if name in ("xp", "xn") else value) for name, value in point.items()}
+    pairs = [f"v({instance}.{name})={value:.5g}" for name, value in values.items()]
+    return [".nodeset " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+
+
+def noise_deck(corner, cap_w, cap_l, load_w, load_l):
+    return f"""Lofaz model: preamp noise, capacitor and rppd checks
+.include {corner.header}
+.include {corner.netlist}
+
+* PREAMP OPEN LOOP AT ITS AUTO-ZERO POINT
+* Inductors close the loop for the operating point only, and the capacitors take the
+* input from vac at every frequency of interest.
+ibias avdd ibias 20u
+xbias ibias nbias 0 lofaz_bias
+vavdd avdd 0 {{vdd}}
+xpre gp gn dp dn nbias avdd 0 lofaz_preamp
+lp dp gp 1e6
+ln dn gn 1e6
+cp vacp gp 1
+cn gnref gn 1
+vac vacp gnref dc 0 ac 1
+vgn gnref 0 dc 0
+
+* ONE CAPACITOR UNIT
+vcap capn 0 dc 0 ac 1
+xcap capn 0 cap_cmim w={cap_w}u l={cap_l}u
+
+* ONE PREAMP LOAD
+iload 0 rload dc 100u ac 1
+xload rload 0 0 rppd w={load_w}u l={load_l}u b=0
+
+.control
+set noaskquit
+op
+let load_ohm = v(rload)/100e-6
+echo "load_ohm = $&load_ohm"
+ac lin 1 1e8 1e8
+let cap_f = imag(i(vcap))/(2*pi*1e8)
+let cap_f = abs(cap_f)
+let input_f = abs(imag(i(vac)))/(2*pi*1e8)
+echo "cap_f = $&cap_f"
+echo "input_f = $&input_f"
+ac lin 1 1e3 1e3
+let gain = abs(v(dp) - v(dn))
+echo "gain = $&gain"
+* density from a 1 kHz band, in which the thermal noise is flat
+noise v(rload) iload lin 2 1e6 1.001e6
+let load_density = onoise_total/sqrt(1e3)
+echo "load_density = $&load_density"
+noise v(dp,dn) vac dec 20 1e3 1e11
+let output_rms = onoise_total
+echo "output_rms = $&output_rms"
+.endc
+.end
+"""
+
+
+def cap_units(netlist_text):
+    """Width and length of the cap_cmim units on gp and gn in the slice netlist."""
+    units = re.findall(r"^\S+\s+(g[pn])\s+(x[pn])\s+cap_cmim\s+(.*)$", netlist_text, re.MULTILINE)
+    if not units:
+        raise spice.SimulationError("no cap_cmim between gp or gn and a bottom plate in the netlist")
+    sizes = {}
+    for top, _, rest in units:
+        width = re.search(r"\bw=([\d.]+)u", rest)
+        length = re.search(r"\bl=([\d.]+)u", rest)
+        if not (width and length):
+            raise spice.SimulationError(f"cap_cmim on {top} without w and l in um: '{rest}'")
+        sizes.setdefault(top, []).append((float(width.group(1)), float(length.group(1))))
+    return sizes
+
+
+def wiring_f(netlist_text, node):
+    """Extracted wire capacitance on one node of the slice."""
+    total = 0.0
+    for first, second, value in re.findall(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", netlist_text, re.MULTILINE):
+        if node in (first, second):
+            total += float(value)
+    return total
+
+
+def noise(corner, folder):
+    text = corner.netlist.read_text()
+    sizes = cap_units(text)
+    if set(sizes) != {"gp", "gn"} or len(set(sum(sizes.values(), []))) != 1:
+        raise spice.SimulationError(f"expected equal cap_cmim units on gp and gn, found {sizes}")
+    width, length = sizes["gp"][0]
+    log = spice.run(folder, "noise", noise_deck(corner, width, length, 1, 19))
+    found = spice.figures(log, ["load_ohm", "cap_f", "input_f", "gain", "load_density", "output_rms"])
+    kelvin = corner.temp + 273.15
+    thermal = np.sqrt(4 * BOLTZMANN * kelvin * found["load_ohm"])
+    ratio = found["load_density"] / thermal
+    if not 0.8 < ratio < 1.25:
+        raise spice.SimulationError(f"rppd load noise is {ratio:.3g} of 4kTR: the resistor model is not trusted for noise")
+    cp = len(sizes["gp"]) * found["cap_f"]
+    cn = len(sizes["gn"]) * found["cap_f"]
+    wires = 0.5 * (wiring_f(text, "gp") + wiring_f(text, "gn"))
+    alpha = cp / (cp + found["input_f"] + wires)
+    return {"cp_f": cp, "cn_f": cn, "alpha": alpha, "gain": found["gain"],
+            "preamp_output_rms": found["output_rms"], "rppd_noise_ratio": ratio,
+            "input_f": found["input_f"], "wires_f": wires, "kelvin": kelvin}
+
+
+# FIFTEEN SLICES ON THE LADDER: KICK AND TRACKING
+
+KICK_LEVELS = (0.45, 0.75)
+KICK_INSTANTS = (2, 4)           # clk falls whose sampling instants are read at a steady input
+TRACK_INSTANTS = range(5, 11)    # clk falls whose samples of the sine are read
+TRACK_START = 19e-9
+TRACK_AMPLITUDE = 0.24
+TRACK_FREQUENCY = 31 / 64 * 250e6
+TRACK_SLICE = 8
+BEFORE_LCLK = 20e-12
+
+
+def kick_deck(corner, nbias, point):
+    slices = []
+    for k in range(1, TAPS + 1):
+        slices += [f"xslice{k} vin ref{k} p1 p1b p1e p1eb p2 p2b lclk nbias t{k} avdd 0 lofaz_slice",
+                   f"xwells{k} vin ref{k} avdd 0 lofaz_slice_wells",
+                   f"ct{k} t{k} 0 20f",
+                   f"cwref{k} ref{k} 0 10f"]
+    taps = " ".join(f"ref{k}" for k in range(1, TAPS + 1))
+    low, high = KICK_LEVELS
+    reads = []
+    for instant in KICK_INSTANTS:
+        reads += [f"meas tran p1e_at when v(p1e)=$&half fall=1 td={2e-9 + 4e-9 * instant - 0.5e-9:.4g}",
+                  "meas tran top find v(vrp) at=$&p1e_at", "meas tran bottom find v(vrn) at=$&p1e_at",
+                  "meas tran vin_at find v(vin) at=$&p1e_at", "meas tran source_at find v(vin_s) at=$&p1e_at",
+                  'echo "instant_s = $&p1e_at"']
+        # against the ladder's division of its end nodes; its static part is taken off later
+        for k in range(1, TAPS + 1):
+            reads += [f"meas tran tap_at find v(ref{k}) at=$&p1e_at",
+                      f"let error = (tap_at - bottom - {k}*(top - bottom)/16) - (vin_at - source_at)",
+                      f'echo "kick_{instant}_{k} = $&error"']
+    stop = 2e-9 + 4e-9 * TRACK_INSTANTS[-1] + 2.5e-9     # lclk comes 1.7 ns after clk at ss_cold
+    probe = f"v(xslice{TRACK_SLICE}.gp) v(xslice{TRACK_SLICE}.gn)"
+    lines = [
+        "Lofaz model: ladder and fifteen slices, kick and tracking",
+        f".include {corner.header}", f".include {corner.netlist}",
+        "* without noopiter, and with KLU, the operating point failed at ss_cold",
+        ".option reltol=1e-3 noopiter", "",
+        "vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}",
+        "ibias avdd ibias 20u", "xbias ibias nbias 0 lofaz_bias",
+        f"vrefp vrp_s 0 {VREFP}", "rrp vrp_s vrp 2", "crp vrp 0 50p",
+        f"vrefn vrn_s 0 {VREFN}", "rrn vrn_s vrn 2", "crn vrn 0 50p",
+        f"xladder vrp vrn {taps} 0 lofaz_ladder",
+        "* two steady levels, the step in p2 of the third sample, then a near-Nyquist sine",
+        f"vin vin_m 0 PWL(0 {low} 10.6n {low} 10.7n {high} 18.6n {high} 18.7n 0.6)",
+        f"vsine vin_s vin_m SIN(0 {TRACK_AMPLITUDE} {TRACK_FREQUENCY} {TRACK_START})",
+        "rin vin_s vin 50", "cwin vin 0 90f",
+        "vclk clk_s 0 PULSE({dvdd} 0 2n 50p 50p 1.95n 4n)", "rclk clk_s clk 50",
+        "xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd 0 lofaz_clkgen",
+        "* phase-line wiring, as in the top netlist",
+        *[f"cw{net} {net} 0 90f" for net in ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "lclk", "nbias")],
+        "celk eclk 0 80f",
+        *slices,
+        "* starting guesses for the isolated p-wells, the bias diode and every slice node",
+        *[line for k in range(1, TAPS + 1) for line in slice_guesses(point, f"xslice{k}", VREFN + k * LSB_VOLTS)],
+        f".nodeset v(ibias)={nbias:.4f} v(nbias)={nbias:.4f} v(vin)={low}",
+        ".nodeset " + " ".join(f"v(ref{k})={VREFN + k * (VREFP - VREFN) / 16}" for k in range(1, TAPS + 1)),
+        ".control", "set noaskquit", "set num_threads=1",
+        "save v(avdd) v(p1e) v(lclk) v(vrp) v(vrn) v(vin) v(vin_s) " + probe + " "
+        + " ".join(f"v(ref{k})" for k in range(1, TAPS + 1)),
+        f"tran 50p {stop:.4g}",
+        "meas tran supply find v(avdd) at=1n", "let half = supply/2",
+        *reads, "rusage",
+        "set wr_singlescale", "set wr_vecnames",
+        f"wrdata track.dat v(avdd) v(p1e) v(lclk) {probe}",
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_track(record, threshold):
+    """Top-plate difference of one slice before each lclk, at the sampling instants of the sine."""
+    time = record["time"]
+    instants = lin.falling_edges(time, record["v(p1e)"], threshold)
+    lclk = lin.rising_edges(time, record["v(lclk)"], threshold)
+    difference = record[f"v(xslice{TRACK_SLICE}.gp)"] - record[f"v(xslice{TRACK_SLICE}.gn)"]
+    rows = []
+    for fall in [2e-9 + 4e-9 * m for m in (*KICK_INSTANTS, *TRACK_INSTANTS)]:
+        instant = instants[(instants > fall) & (instants < fall + 1e-9)]
+        edge = lclk[(lclk > fall) & (lclk < fall + 2.5e-9)]
+        if instant.size != 1 or edge.size != 1:
+            raise lin.RecordError(f"clk fall at {fall:.3g} s: {instant.size} sampling instants, {edge.size} lclk edges")
+        rows.append((instant[0], float(np.interp(edge[0] - BEFORE_LCLK, time, difference))))
+    return np.array(rows)
+
+
+def tracking(rows):
+    """Gain and phase lag of the sampled input at the sine's frequency, from the top plates."""
+    steady, sine = rows[:len(KICK_INSTANTS)], rows[len(KICK_INSTANTS):]
+    # the top plates move against the input, alpha per volt
+    alpha = -(steady[1, 1] - steady[0, 1]) / (KICK_LEVELS[1] - KICK_LEVELS[0])
+    if alpha <= 0:
+        raise spice.SimulationError(f"top plates move with the input (alpha {alpha:.3g})")
+    angle = 2 * np.pi * TRACK_FREQUENCY * (sine[:, 0] - TRACK_START)
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
+    (a, b, _), *_ = np.linalg.lstsq(basis, -sine[:, 1] / alpha, rcond=None)
+    # -difference/alpha = g sin(angle - lag) = g cos(lag) sin(angle) - g sin(lag) cos(angle)
+    gain = float(np.hypot(a, b)) / TRACK_AMPLITUDE
+    lag = float(np.arctan2(-b, a))
+    return {"alpha_steady": alpha, "track_gain": gain, "track_lag": lag}
+
+
+def kick(corner, folder, nbias, point):
+    """Tap error less input error at the sampling instant, and the tracking of a sine."""
+    log = spice.run(folder, "kick", kick_deck(corner, nbias, point))
+    names = [f"kick_{instant}_{k}" for instant in KICK_INSTANTS for k in range(1, TAPS + 1)]
+    values = spice.figures(log, names)
+    errors = np.array([[values[f"kick_{instant}_{k}"] for k in range(1, TAPS + 1)] for instant in KICK_INSTANTS])
+    record = lin.read_record(folder / "track.dat", ["time", "v(avdd)", "v(p1e)", "v(lclk)",
+                                                    f"v(xslice{TRACK_SLICE}.gp)", f"v(xslice{TRACK_SLICE}.gn)"])
+    threshold = 0.5 * float(np.median(record["v(avdd)"]))
+    found = tracking(read_track(record, threshold))
+    found.update({"levels": np.array(KICK_LEVELS), "errors": errors, "seconds": spice.analysis_seconds(log)})
+    return found

@@ -145,6 +145,8 @@ read.
 | `cir/lofaz_clkgen.spice` | two-phase non-overlap generator from sg13g2_stdcell cells |
 | `rtl/lofaz_encoder.sv` | encoder, synthesised by `rtl/lofaz_encoder.tcl` and written on transistors by `scripts/gates_to_spice.tcl` |
 | `cir/lofaz_adc.spice` | top netlist, typed out by `scripts/top_netlist.py` |
+| `model/` | error-and-noise model and its block runs (`doc/model.md`), and the agreement bench |
+| `flow/` | the encoder's OpenROAD flow script, settings and constraints (`doc/encoder_flow.md`) |
 
 Sizes come from the tables of `design/gmid_sweep.py`, `design/strongarm_sweep.py` and
 `design/switch_sweep.py`. Design failures met on the way are in `doc/failures/`, and the
@@ -153,8 +155,9 @@ review findings in `doc/design_review.rst`.
 ## Running
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Yosys with read_slang,
-Icarus Verilog, KLayout, Python 3 with numpy and gdstk, and `signoff`, the sign-off command
-of this workplace. Only a run
+Icarus Verilog, KLayout, OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`,
+Python 3 with numpy, gdstk and matplotlib, and `signoff`, the sign-off command of this
+workplace. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`.
 
@@ -168,4 +171,6 @@ failed is listed in `signoff/pending`.
 | `make signoff` | `signoff run signoff/lofaz.toml` |
 | `make corners` | the ramp at every corner, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI, into `doc/runs/crossings.md` |
+| `make flow` | the encoder through the stock OpenROAD flow, outside signoff, into `build/encoder_flow/` |
+| `make plots RUN=...` | the datasheet's plots from the records of a whole sign-off run |
 | `.ci/run` | CI: build, test command, sign-off of every configuration |

@@ -87,6 +87,18 @@ which the spread of about 15 % between runs explains only in part, and it still 
 We did not put it in the bench. trtol=20 stopped at vrp at tt, and trtol=12 has been run
 at tt only, so it must first run at every corner of the ramp before it can go in.
 
+## Attempt 4: trtol=12 at two more corners
+
+Predicted: the codes of the committed deck at ss_cold and ff_hot, and about 20 % less time
+than the CI runs of those corners, as at tt.
+
+Measured on the drawn slice (commit 1b21c4c with the option added), both corners at 250 and
+350 MS/s side by side with up to ten other runs on the 8 cores: ss_cold 1349.8 s with DNL
+0.101 LSB, INL 0.116 LSB, 16 codes and no falling step; ff_hot 1508.3 s with DNL 0.067 LSB,
+INL 0.083 LSB, 16 codes and no falling step. The codes held, but under that load the runs
+took as long as the plain deck did in CI (1396 to 1676 s), so the saving could not be shown.
+The option stays out of the bench.
+
 ## Where this leaves the row
 
 The best run that keeps the figures is attempt 3, at 916.9 s, and the committed deck takes

@@ -1,0 +1,28 @@
+# Operating point of the model's slice run
+
+## What we saw
+
+The model's slice run first held all 32 slices in one deck, each with its own input and tap
+source, with two clock generators and two bias blocks. At ss_cold its operating point failed
+on both mismatch samples: gmin stepping, true gmin stepping and source stepping all failed,
+with a singular matrix reported at the bias diode and the trouble at an isolbox diode. The
+deck already had starting guesses on every input, tap and bias node, as the slice benches do
+(`doc/failures/isolbox_operating_point.md`). `noopiter`, `gmin=1e-9`, `rshunt=1e9`, plain
+reltol and the sparse solver in place of KLU failed in the same way.
+
+We then started the transient from zero (`uic`), with every source ramping up over 0.5 ns
+and the bias lines set by `.ic` (the kit's cap_cmim hides its capacitor behind 55 mohm, so
+the `.ic` had to name the inner node `xbias.xcd.1` as well). That run went through at every
+corner, but it did not reproduce the slices of an operating-point start: at tt on the same
+mismatch draw the preamp's gain to the latch read 1.6 against 2.4 and the offsets' sigma
+3.2 mV against 1.9 mV. One slice alone started both ways showed no difference beyond two
+floating metal nets, so we did not find which node of the 32-slice deck stays off.
+
+## Fix
+
+The 32 slices run as two decks of sixteen, one after the other, each with one clock
+generator and one bias block and found from an operating point with the usual starting
+guesses. Sixteen slices found their operating point at ss_cold where 32 did not. The second
+deck draws its mismatch from its own seed, the sample's seed plus a fixed offset, so the two
+decks never repeat one draw. The kick deck (ladder and fifteen slices) runs without KLU,
+with which its operating point failed at ss_cold.
