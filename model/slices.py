@@ -1,4 +1,4 @@
-"""Thirty-two slices in two decks: offset, gain, memory of the previous sample, decision time."""
+"""Thirty-two slices in four decks: offset, gain, memory of the previous sample, decision time."""
 
 import re
 
@@ -11,7 +11,7 @@ LSB = 0.03125
 VREFN, VREFP = 0.35, 0.85
 SEGMENT_OHM = 25.0
 SLICES = 32
-GROUP = 16                       # slices on one clock generator and one bias, about a macro's 15
+GROUP = 8                        # slices a deck, on one clock generator and one bias
 PERIOD = 4e-9
 FIRST_FALL = 2e-9                # clk falls here and every period after; p1e follows it
 READ_AFTER_FALL = 2.9e-9         # decisions read and small steps made, p1 high at every corner
@@ -49,15 +49,15 @@ def timed_sign(slice_index):
 
 
 class Schedule:
-    """Cycle numbers of each part of the run; cycles 0 to 2 settle.
+    """Cycle numbers of each part of the run; cycles 0 and 1 settle.
 
-    An input moved at a read lands in p1 of the next cycle, which the auto-zero loop does
-    not follow in full, so each search step holds its input for two cycles and decides on
-    the second. Steps made early, in p2, are followed in full.
+    An input moved at a read lands at the start of p1 of the next cycle. The far-end level
+    gets one cycle more, so that its sample is fully tracked, and the steps back from it and
+    to the timed overdrive are made early, in p2, as the recovery bench does.
     """
 
-    offset = range(3, 3 + 2 * OFFSET_STEPS, 2)      # the deciding cycle of each step
-    far = offset[-1] + 2             # previous sample at the far end of the range
+    offset = range(2, 2 + OFFSET_STEPS)            # one search step a cycle
+    far = offset.stop + 1            # previous sample at the far end of the range
     after_far = far + 1              # input back at the slice's threshold, moved early
     run_in = after_far + 1
     timed = run_in + 1               # moved early
@@ -77,7 +77,7 @@ def slices_of(group):
 
 
 def netlist(corner, nbias, group, point):
-    """One deck of sixteen slices; the second deck draws its mismatch from its own seed."""
+    """One deck of eight slices; every deck after the first draws its mismatch from its own seed."""
     g = f"g{group}"
     seed = re.search(r"seed=(\d+)", corner.header.read_text())
     lines = [f"Lofaz model: slices {group * GROUP} to {(group + 1) * GROUP - 1}"]
@@ -103,6 +103,10 @@ def netlist(corner, nbias, group, point):
               "rclk clk_s clk 50",
               f"xclkgen{g} clk p1{g} p1b{g} p1e{g} p1eb{g} p2{g} p2b{g} lclk{g} eclk{g} dvdd 0 lofaz_clkgen",
               f"celk{g} eclk{g} 0 80f",
+              "* the seven other slices of a macro on the phase lines, half of slice_offset's fourteen",
+              f"cp1{g} p1{g} 0 380f", f"cp1b{g} p1b{g} 0 465f", f"cp1e{g} p1e{g} 0 125f",
+              f"cp1eb{g} p1eb{g} 0 180f", f"cp2{g} p2{g} 0 380f", f"cp2b{g} p2b{g} 0 465f",
+              f"clclk{g} lclk{g} 0 85f",
               "",
               "* SLICES"]
     guesses = [f"v(ibias{g})={nbias:.4f}", f"v(nbias{g})={nbias:.4f}"]
@@ -117,8 +121,8 @@ def netlist(corner, nbias, group, point):
                   f"xwells{k} in{k} ref{k} avdd 0 lofaz_slice_wells",
                   f"ct{k} t{k} 0 20f"]
         guesses += [f"v(in{k})={level}", f"v(ref{k})={level}"]
-    # 32 slices in one deck found no operating point at ss_cold, and sixteen need guesses on
-    # every slice node, taken from one slice's own operating point
+    # 32 and 16 slices in one deck found no operating point at ss_cold; eight do, with guesses
+    # on every slice node taken from one slice's own operating point
     lines += ["", "* starting guesses for the isolated p-wells, the bias diode and every slice node"]
     lines += [".nodeset " + " ".join(guesses[i:i + 8]) for i in range(0, len(guesses), 8)]
     for k in slices_of(group):
@@ -179,7 +183,7 @@ def moves(kind, cycle, group):
         if kind == "read" and cycle in t.offset:
             lines += [f"if (v(t{k})[length(time) - 1] gt half)", f"let hi{k} = (lo{k} + hi{k})/2",
                       "else", f"let lo{k} = (lo{k} + hi{k})/2", "end"]
-            target, volts = (cycle + 2, threshold) if cycle != t.offset[-1] else (t.far, f"{far_end(k)}")
+            target, volts = (cycle + 1, threshold) if cycle != t.offset[-1] else (t.far, f"{far_end(k)}")
         elif kind == "early" and cycle == t.far:
             target, volts = t.after_far, threshold
         elif kind == "read" and cycle == t.after_far:
@@ -253,7 +257,7 @@ def analyse(record, group, inputs):
 
 
 def measure(corner, folder, nbias, point):
-    """Both decks of sixteen, one after the other, read as one set of 32 slices."""
+    """The four decks of eight, one after the other, read as one set of 32 slices."""
     runs = []
     for group in range(SLICES // GROUP):
         text = "\n".join(netlist(corner, nbias, group, point) + [""] + control(group)) + "\n"

@@ -17,7 +17,7 @@ Slice k (tap k, k = 1 to 15) decides high on sample n when
 | T_k | ideal tap, 0.35 V + k LSB, LSB = 31.25 mV | |
 | e_k | static ladder error; in trials also each segment's own error, 1 + s_R w | eight ladder instances, operating point |
 | k_k(x) | tap error less input error at the sampling instant, from the kick of the fifteen slices; straight through two input levels | ladder, fifteen slices, 50 ohm source |
-| o_k | slice offset; in trials drawn from the mean and sigma of 32 slices | 32 slices in two decks of sixteen, offset search |
+| o_k | slice offset; in trials drawn from the mean and sigma of 32 slices | 32 slices in four decks of eight, offset search |
 | m | memory: threshold shift per volt of (previous input - tap) | the same 32 slices, after a far-end sample |
 | sigma_n | kT/C of Cp and Cn referred through alpha, and the preamp's noise, in quadrature | preamp `.noise`, Cp, Cn, alpha |
 | w | unit normal, seeded | |
@@ -35,18 +35,19 @@ count of ones.
 
 ## Slice run
 
-Each deck holds sixteen slices on one clock generator and one bias block, with slice k on
+Each deck holds eight slices on one clock generator and one bias block, with the phase lines
+loaded by seven more slices' gates, and slice k on
 tap (k mod 15) + 1 through that tap's Thevenin resistance and its own input through 50 ohm.
 The control block stops the transient once a cycle and moves every input with `alter`, so
 each slice keeps one mismatch draw throughout:
 
-- a successive-approximation search of seven steps over +/-16 mV (0.25 mV), each input held
-  for two cycles and decided on the second, because an input moved in p1 is not followed in
-  full by the auto-zero loop;
+- a successive-approximation search of seven steps over +/-16 mV (0.25 mV), one step a
+  cycle, each input moved at the start of p1 once the slice has decided;
 - the preamp output (dp - dn, 20 ps before lclk) of the seven decided cycles against their
   inputs gives the gain to the latch and the output's zero;
-- one sample at the far end of the range, the input moved back in p2 right after it, and the
-  output of the next sample read against that line: the memory;
+- one sample at the far end of the range, held for two cycles so that it is fully tracked,
+  the input moved back in p2 right after it, and the output of the next sample read against
+  that line: the memory;
 - a run-in of 30 mV the other way, then an overdrive of 1 to 24 mV (a different one for
   every slice), whose decision is timed from lclk to the output crossing half the supply.
 

@@ -20,9 +20,15 @@ floating metal nets, so we did not find which node of the 32-slice deck stays of
 
 ## Fix
 
-The 32 slices run as two decks of sixteen, one after the other, each with one clock
-generator and one bias block and found from an operating point with the usual starting
-guesses. Sixteen slices found their operating point at ss_cold where 32 did not. The second
-deck draws its mismatch from its own seed, the sample's seed plus a fixed offset, so the two
-decks never repeat one draw. The kick deck (ladder and fifteen slices) runs without KLU,
-with which its operating point failed at ss_cold.
+The 32 slices run as four decks of eight, one after the other, each with one clock generator
+(its phase lines loaded by seven more slices' gates) and one bias block, and each found from
+an operating point. A deck of sixteen still failed on one mismatch sample at ss_cold, where
+eight converged. Every slice node gets a starting guess from the operating point of one
+slice alone at mid-range (`slice_point` in `model/blocks.py`), with the input and tap sides at
+the slice's own tap. Each deck after the first draws its mismatch from its own seed, the
+sample's seed plus a fixed offset, so no two decks repeat one draw; ngspice takes the first
+seed it reads, so that option goes ahead of the header. The kick deck (ladder and fifteen
+slices) gets the same guesses and runs with `noopiter` and without KLU, with which its
+operating point failed at ss_cold. A slice deck whose run fails is run once more with the
+configuration's reltol, the sparse solver and `noopiter`, because reltol=1e-3 with KLU
+stopped a few runs with 'timestep too small' at an isolbox diode.
