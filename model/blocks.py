@@ -11,7 +11,6 @@ BOLTZMANN = 1.380649e-23
 LADDERS = 8
 TAPS = 15
 VREFN, VREFP = 0.35, 0.85
-LSB_VOLTS = (VREFP - VREFN) / 16
 
 
 def ladder_deck(corner):
@@ -197,7 +196,7 @@ TRACK_SLICE = 8
 BEFORE_LCLK = 20e-12
 
 
-def kick_deck(corner, nbias, point):
+def kick_deck(corner, nbias, point, guesses):
     slices = []
     for k in range(1, TAPS + 1):
         slices += [f"xslice{k} vin ref{k} p1 p1b p1e p1eb p2 p2b lclk nbias t{k} avdd 0 lofaz_slice",
@@ -240,9 +239,10 @@ def kick_deck(corner, nbias, point):
         "celk eclk 0 80f",
         *slices,
         "* starting guesses for the isolated p-wells, the bias diode and every slice node",
-        *[line for k in range(1, TAPS + 1) for line in slice_guesses(point, f"xslice{k}", VREFN + k * LSB_VOLTS)],
+        *[line for k in range(1, TAPS + 1) for line in slice_guesses(point, f"xslice{k}", guesses[k - 1])],
         f".nodeset v(ibias)={nbias:.4f} v(nbias)={nbias:.4f} v(vin)={low}",
-        ".nodeset " + " ".join(f"v(ref{k})={VREFN + k * (VREFP - VREFN) / 16}" for k in range(1, TAPS + 1)),
+        "* the taps where the ladder instances found them, so a ladder far from ideal starts right",
+        ".nodeset " + " ".join(f"v(ref{k})={guesses[k - 1]:.5f}" for k in range(1, TAPS + 1)),
         ".control", "set noaskquit", "set num_threads=1",
         "save v(avdd) v(p1e) v(lclk) v(vrp) v(vrn) v(vin) v(vin_s) " + probe + " "
         + " ".join(f"v(ref{k})" for k in range(1, TAPS + 1)),
@@ -287,9 +287,22 @@ def tracking(rows):
     return {"alpha_steady": alpha, "track_gain": gain, "track_lag": lag}
 
 
-def kick(corner, folder, nbias, point):
+def kick(corner, folder, nbias, point, guesses):
     """Tap error less input error at the sampling instant, and the tracking of a sine."""
-    log = spice.run(folder, "kick", kick_deck(corner, nbias, point))
+    # The operating point at ss_cold is found from some starting guesses and not from others
+    # a hair away, so the deck is tried from the ladder runs' taps, then from the ideal taps,
+    # then with KLU and Newton first.
+    ideal = VREFN + (VREFP - VREFN) * np.arange(1, TAPS + 1) / 16
+    tries = [("kick", kick_deck(corner, nbias, point, guesses)),
+             ("kick_ideal", kick_deck(corner, nbias, point, ideal))]
+    tries.append(("kick_klu", tries[0][1].replace(".option reltol=1e-3 noopiter", ".option klu reltol=1e-3")))
+    for number, (name, text) in enumerate(tries):
+        try:
+            log = spice.run(folder, name, text)
+            break
+        except spice.SimulationError:
+            if number == len(tries) - 1:
+                raise
     names = [f"kick_{instant}_{k}" for instant in KICK_INSTANTS for k in range(1, TAPS + 1)]
     values = spice.figures(log, names)
     errors = np.array([[values[f"kick_{instant}_{k}"] for k in range(1, TAPS + 1)] for instant in KICK_INSTANTS])

@@ -22,7 +22,7 @@ def measure(corner):
     found = slices.measure(corner, corner.folder / "slices", nbias, point)
     ladder = blocks.ladder(corner, corner.folder / "ladder")
     noise = blocks.noise(corner, corner.folder / "noise")
-    kick = blocks.kick(corner, corner.folder / "kick", nbias, point)
+    kick = blocks.kick(corner, corner.folder / "kick", nbias, point, ladder["taps"].mean(axis=0))
 
     boltzmann_t = blocks.BOLTZMANN * noise["kelvin"]
     sampled = np.sqrt(boltzmann_t / (noise["alpha"] * noise["cp_f"]) + boltzmann_t / (noise["alpha"] * noise["cn_f"]))

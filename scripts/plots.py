@@ -21,6 +21,7 @@ FIGURE_SIZE = (6.4, 4.0)     # inches, 640 x 400 pixels at 100 dpi
 DPI = 100
 LIMIT_LSB = 0.75
 SPECTRUM_SAMPLES = 64
+SPECTRUM_FLOOR_DB = -90
 
 
 # FILES
@@ -123,11 +124,14 @@ def plot_spectrum(transistor_codes, model_codes, cycles, out, samples=SPECTRUM_S
             tone = spectrum.analyse(codes, samples, cycles, codes=True)
         except RecordError as error:
             raise RecordError(f"{name}: {error}") from None
-        axes.plot(frequency, spectrum.dbfs(tone.power[1:]), marker=marker, markersize=4,
+        # an empty bin reads as minus infinity or far below the rest, so the plot floors it
+        level = np.maximum(spectrum.dbfs(tone.power[1:]), SPECTRUM_FLOOR_DB)
+        axes.plot(frequency, level, marker=marker, markersize=4,
                   label=f"{name}, SNDR {tone.sndr_db:.1f} dB, SFDR {tone.sfdr_db:.1f} dB")
     axes.set_xlabel("Frequency (fs)")
     axes.set_ylabel("dBFS")
     axes.set_xlim(0, 0.5)
+    axes.set_ylim(SPECTRUM_FLOOR_DB, 5)
     axes.set_title(f"{samples}-sample sine, {cycles} cycles, no window", fontsize=10)
     axes.legend(fontsize=9)
     axes.grid(True, alpha=0.3)

@@ -162,3 +162,12 @@ def test_slices_take_every_tap_and_a_far_end():
     taps = [slices.tap_of(k) for k in range(slices.SLICES)]
     assert sorted(set(taps)) == list(range(1, 16))
     assert all(abs(slices.far_end(k) - slices.tap_volts(slices.tap_of(k))) >= 0.25 for k in range(slices.SLICES))
+
+
+def test_kick_deck_starts_the_taps_where_the_ladder_runs_found_them():
+    class Corner:
+        header, netlist = "header.spice", "cells.spice"
+    guesses = np.linspace(0.39, 0.81, 15)
+    deck = blocks.kick_deck(Corner(), 0.48, {"gp": 0.7, "xp": 0.6}, guesses)
+    assert "v(ref9)=0.63000" in deck
+    assert "v(xslice9.xp)=0.63" in deck and "v(xslice9.gp)=0.7" in deck

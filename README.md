@@ -36,17 +36,27 @@ ladder (`doc/layout.md`).
 ## Results
 
 The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of
-commit fa7174c on 2026-12-25, with an empty HOME. It took 36 minutes on 8 cores with
-nothing else running, and its six ramp runs alone took 154 CPU minutes of ngspice analysis
-time. An earlier CI run of f17e822, which differs only in documents and in one bench
-check, gave the same figures. `signoff/lofaz.toml` ended SIGNOFF
-OPEN, with every failure listed in `signoff/pending`, and `signoff/lofaz_slice.toml` ended
-SIGNOFF PASS. The Source column says what was simulated: "extracted" is the drawn slice
-extracted by Magic (capacitance only) with the other blocks on the schematic, "schematic"
-has no slice in it. signoff words every figure of the models configuration "on the
-schematic", but each run's netlist holds the extracted slice; `decision_time` at ss_cold
-reads 0.869 ns there, as in the drawn slice's own run, against 0.714 ns on the slice's
-schematic. The error-and-noise model is not built yet.
+commit 60569ce on 2026-12-25, with an empty HOME, on 8 cores with nothing else running. It
+took 72 minutes (4340 s) and exited 1. `signoff/lofaz.toml` ended SIGNOFF FAIL because one
+of the four model runs of the planted ladder fault stopped before printing: with the faulty
+ladder the kick deck found no operating point at ss_cold, since its tap guesses were the
+ideal taps. signoff therefore did not count the fault as caught, although the other three
+runs read a yield of 0 %. Every other failure of that configuration is listed in
+`signoff/pending`, and `signoff/lofaz_slice.toml` ended SIGNOFF PASS. Every transistor
+figure is the same as in the earlier CI run of fa7174c, which had no model.
+
+The commits after that run try the kick deck from the tap guesses of the model's own ladder
+runs, then from the ideal taps, then with other solver settings
+(`doc/failures/model_operating_point.md`). The fault's four model runs were run again on
+it, outside CI (below), but no whole CI run of that commit has been made yet.
+
+The Source column says what was simulated: "extracted" is the drawn slice extracted by
+Magic (capacitance only) with the other blocks on the schematic, "schematic" has no slice in
+it, "model" is the error-and-noise model with parameters from its own block runs on the
+extracted slice, and "logic" is Icarus or the routed encoder. signoff words every figure of
+the models configuration "on the schematic", but each run's netlist holds the extracted
+slice; `decision_time` at ss_cold reads 0.869 ns there, as in the drawn slice's own run,
+against 0.714 ns on the slice's schematic.
 
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
@@ -60,7 +70,12 @@ schematic. The error-and-noise model is not built yet.
 | Codes present at 350 MS/s (`codes_present_350`, stretch) | 16 | 16 | tt | extracted |
 | Encoder bench failures (`encoder_bench`) | 0 | 0 of 32,788 vectors | Icarus, RTL and gates | logic |
 | Unknown encoder outputs after reset (`encoder_reset`) | 0 | 0 | Icarus, RTL and gates | logic |
-| Model yield, model SNDR, agreement, encoder slack and routing | | not built yet | | |
+| Model yield, 10,000 trials, max \|DNL\| and \|INL\| within 0.75 LSB (`model_yield`), 2 samples | at least 95 % | 100 %; 100 % | ss_cold; ss_hot | model |
+| Model SNDR near Nyquist (`model_sndr_nyquist`, stretch), 2 samples | at least 23.5 dB | 23.44 dB (worst; unmet at ss_cold sample 2), 23.82 to 25.17 dB elsewhere | every corner | model |
+| Model against transistors, 64-sample sine (`model_agreement`) | at most 1.5 dB | 0.011 dB (transistors 24.786 dB, model 24.775 dB) | tt | model; extracted |
+| Encoder setup slack, routed (`encoder_setup_slack`) | at least 0 ns | 0.381 ns (slow; 1.304 ns fast) | slow and fast, 5 % derate | logic, routed |
+| Encoder hold slack, routed (`encoder_hold_slack`) | at least 0 ns | 0.118 ns (fast; 0.280 ns slow) | slow and fast, 5 % derate | logic, routed |
+| Detailed-route violations of the encoder (`encoder_route`) | 0 | 0 | | logic, routed |
 
 The drawn slice alone (`signoff/lofaz_slice.toml`):
 
@@ -87,6 +102,8 @@ The project's own rows on the macro:
 | p1e falling ahead of p1 | 50 to 150 ps | 52.9 to 122 ps | ff_cold to ss_cold | schematic |
 | Latch window in the whole circuit | at least 0.8 ns | 0.98 ns | ss_hot | extracted |
 | Planted clock fault (`p1_request_upsized`) | caught | caught by `sampling_edge_lead_min` | ff_cold | schematic |
+| Planted encoder fault (`padding_swapped`) | caught | caught by `encoder_bench`: 32,772 failures | | logic |
+| Planted ladder fault (`ladder_segment_long`) | caught | not counted in that run (one of its four model runs stopped, see below); yield 0 % in the other three | ss_cold, ss_hot | model |
 
 Other figures of the same run: INL of 0.07 to 0.14 LSB and DNL of at most 0.10 LSB on the
 ramp at every corner, 4.7 to 7.0 mW over the corners, and A alpha of 1.52 to 2.29 in
@@ -94,9 +111,10 @@ ramp at every corner, 4.7 to 7.0 mW over the corners, and A alpha of 1.52 to 2.2
 sign and the slice keeps part of the previous sample). The code transitions of the ramp at
 tt sit 16 to 22 mV above the ideal taps, the same for every code (`signoff/pending`).
 
-Each ramp run took 1396 to 1676 s of ngspice analysis time in that run, above the 10 CPU
-minutes asked. The encoder's 1262 transistors cost about 60 % of every run. Three attempts
-on the solver's options are recorded in `doc/attempts/ramp_cpu_time.md`.
+Each ramp run took 1559 to 1906 s of ngspice analysis time in that run, sharing the cores
+with the model's block runs, above the 10 CPU minutes asked. The encoder's 1262
+transistors cost about 60 % of every run. Four attempts on the solver's options are
+recorded in `doc/attempts/ramp_cpu_time.md`.
 
 The slice's memory of the previous sample is the main open item. Putting both bodies of
 every bottom-plate gate on its driven side brought the shift at ss_cold from 55 mV to
@@ -104,6 +122,20 @@ every bottom-plate gate on its driven side brought the shift at ss_cold from 55 
 loop returns only through the preamp loads (`doc/attempts/recovery_shift.md`). Both tap
 rows carry three attempts each and are held as out of reach
 (`doc/attempts/ladder_tap_error.md`, `doc/attempts/ladder_sample_error.md`).
+
+The error-and-noise model (`doc/model.md`) takes its parameters from block runs that the
+`model` bench makes at each corner and mismatch sample: 32 slices in four decks of eight
+for offset, gain to the latch, memory of a full-scale previous sample and decision time,
+eight ladder instances, the ladder with its fifteen slices for the kick at the sampling
+instant and the held sine's gain and lag, and the preamp's `.noise`, whose comparator
+noise is an estimate. Its yield is 100 % in both mismatch samples at ss_cold and
+ss_hot, and 97.1 to 100 % at every other corner. Its near-Nyquist SNDR reads 23.44 to
+25.17 dB over the ten runs, under the stretch row's 23.5 dB at ss_cold sample 2 only. At
+ss_cold the slices keep 2.9 % of a previous sample's distance from the tap, and a decision
+needs more than 0.5 mV to finish within the latch window.
+
+The datasheet (`doc/datasheet.md`) carries the same run's figures, the power by supply and
+the plots.
 
 `make crossings` ran each block's shortest bench once, outside CI, at eight corners that
 cross the specification's ranges, with the drawn slice extracted (`doc/runs/crossings.md`,

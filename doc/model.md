@@ -33,11 +33,16 @@ t = t0 - tau ln(V_od), and T_w is the shortest lclk-to-p1 time of the same run.
 The encoder is the RTL's: three-input majority with a 1 below t1 and a 0 above t15, then the
 count of ones.
 
+The yield draws a fresh ladder and fifteen fresh offsets for each of the 10,000 trials. The
+sine is converted twice, once with the measured offsets of the slices on taps 1 to 15 and
+once with those of the next fifteen, on the ladder's mean error, and the worse SNDR is
+printed. The agreement bench converts its sine once, with the first set.
+
 ## Slice run
 
 Each deck holds eight slices on one clock generator and one bias block, with the phase lines
-loaded by seven more slices' gates, and slice k on
-tap (k mod 15) + 1 through that tap's Thevenin resistance and its own input through 50 ohm.
+loaded by seven more slices' gates. Slice k sits on tap (k mod 15) + 1 through that tap's
+Thevenin resistance, with its own input through 50 ohm.
 The control block stops the transient once a cycle and moves every input with `alter`, so
 each slice keeps one mismatch draw throughout:
 

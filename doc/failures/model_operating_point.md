@@ -32,3 +32,13 @@ slices) gets the same guesses and runs with `noopiter` and without KLU, with whi
 operating point failed at ss_cold. A slice deck whose run fails is run once more with the
 configuration's reltol, the sparse solver and `noopiter`, because reltol=1e-3 with KLU
 stopped a few runs with 'timestep too small' at an isolbox diode.
+
+## Under the planted ladder fault
+
+In the CI run of 60569ce the kick deck found no operating point in one of the four runs of
+the planted fault `ladder_segment_long` (ss_cold, sample 1). Its tap guesses were the ideal
+taps, about 70 mV from where the faulty ladder puts the taps next to its long segment. The
+deck is now tried first with its tap guesses, and the input-side guesses of each slice, at
+the mean taps of the model's own ladder instances, which run first. On the clean design at
+ss_cold (sample 2) that start found no operating point where the ideal taps had, a few mV
+away, so the deck is tried next from the ideal taps and last with KLU and Newton first.
