@@ -47,8 +47,11 @@ figure is the same as in the earlier CI run of fa7174c, which had no model.
 
 The commits after that run try the kick deck from the tap guesses of the model's own ladder
 runs, then from the ideal taps, then with other solver settings
-(`doc/failures/model_operating_point.md`). The fault's four model runs were run again on
-it, outside CI (below), but no whole CI run of that commit has been made yet.
+(`doc/failures/model_operating_point.md`). The fault's four model runs were run again
+outside CI with `signoff sim` on a patched copy: both ss_cold runs on 364b8ec and both ss_hot
+runs on the commit before its last fallback read a yield of 0 %, and a clean ss_cold run on
+364b8ec read 100 % and 23.44 to 23.82 dB, as in CI. No whole CI run of those commits has
+been made yet.
 
 The Source column says what was simulated: "extracted" is the drawn slice extracted by
 Magic (capacitance only) with the other blocks on the schematic, "schematic" has no slice in
