@@ -5,7 +5,7 @@ import re
 import numpy as np
 
 from lofaz import linearity as lin
-from model import spice
+from model import adc, spice
 
 BOLTZMANN = 1.380649e-23
 LADDERS = 8
@@ -292,9 +292,8 @@ def kick(corner, folder, nbias, point, guesses):
     # The operating point at ss_cold is found from some starting guesses and not from others
     # a hair away, so the deck is tried from the ladder runs' taps, then from the ideal taps,
     # then with KLU and Newton first.
-    ideal = VREFN + (VREFP - VREFN) * np.arange(1, TAPS + 1) / 16
     tries = [("kick", kick_deck(corner, nbias, point, guesses)),
-             ("kick_ideal", kick_deck(corner, nbias, point, ideal))]
+             ("kick_ideal", kick_deck(corner, nbias, point, adc.ideal_taps()))]
     tries.append(("kick_klu", tries[0][1].replace(".option reltol=1e-3 noopiter", ".option klu reltol=1e-3")))
     for number, (name, text) in enumerate(tries):
         try:
