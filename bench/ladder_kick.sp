@@ -11,6 +11,9 @@ xbias ibias nbias 0 lofaz_bias
 * the operating point fails at ss_cold (a few mismatch samples) and at ss_hot (the isolbox diodes)
 .nodeset v(ibias)=0.5 v(nbias)=0.5 v(vin)=0.35
 .nodeset v(ref1)=0.38125 v(ref2)=0.4125 v(ref3)=0.44375 v(ref4)=0.475 v(ref5)=0.50625 v(ref6)=0.5375 v(ref7)=0.56875 v(ref8)=0.6 v(ref9)=0.63125 v(ref10)=0.6625 v(ref11)=0.69375 v(ref12)=0.725 v(ref13)=0.75625 v(ref14)=0.7875 v(ref15)=0.81875
+* Newton from the guesses alone failed at ss_cold once p1b followed p1, so the solver goes
+* straight to gmin stepping
+.option noopiter
 vrefp vrp_s 0 0.85
 rrp vrp_s vrp 2
 crp vrp 0 50p

@@ -13,6 +13,9 @@ xbias ibias nbias 0 lofaz_bias
 * the operating point fails at ss_cold (a few mismatch samples) and at ss_hot (the isolbox diodes)
 .nodeset v(ibias)=0.5 v(nbias)=0.5 v(taplow)=0.38125 v(tapmid)=0.6 v(taphigh)=0.81875
 .nodeset v(in1)={before1} v(in2)={before2} v(in3)={before3} v(in4)={before4} v(in5)={before5} v(in6)={before6} v(in7)={before7}
+* Newton from the guesses alone failed with fs devices at 1.08 V and -40 C, so the solver goes
+* straight to gmin stepping
+.option noopiter
 
 * TAPS
 * ref1, ref8 and ref15, each through its own Thevenin resistance in the ladder (25 ohm segments, 2 ohm ends)

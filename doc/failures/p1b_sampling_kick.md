@@ -1,0 +1,30 @@
+# p1b kicked vin and the taps at the sampling instant
+
+## What we saw
+
+With the drawn slice, every ladder tap was 15 to 21 mV off when p1e crossed half the supply
+(`ladder_sample_error`, CI runs of fa7174c and 60569ce), and the code transitions of the ramp
+at tt sat 16 to 22 mV above the ideal taps while `slice_offset` read about 0 mV. In the
+ramp at tt, vin itself rose by 14 mV on average in the 200 ps before the p1e crossing and by
+22 mV 30 ps after it.
+
+## Cause
+
+p1b was made from the p1e request through one inverter fewer than p1, so it crossed half the
+supply only 81 ps (tt) and 55 ps (ff_cold) after p1e, and its edge on about 1 pF began before
+the feedback pmos froze the top plates, 10 to 25 ps after the crossing. The input-side gates'
+pmos then pulled charge through its gate capacitance into both bottom plates, the taps and
+vin while Cn and Cp were still storing them.
+
+## Fix
+
+p1b is made from p1's own request (`xp1onn` takes `p1_on`), so it rises one stage after p1
+falls, 164 ps after the p1e crossing at tt. The p1 request inverter went from inv_2 to
+inv_4 to pull the p1e lead back under 150 ps at ss_cold (145 ps; 63 ps at ff_cold).
+
+The error that Cn stores fell to 2.9 to 4.0 mV over the corners (`ladder_kick`, extracted
+slice, `signoff sim` on the fix). p2b still waits for p1b, so the reference gates' pmos closes
+later, and the tap error 0.5 ns after p2 grew from 17.5 to 29.4 mV to 20.0 to 37.0 mV. Both
+bottom plates see that error in p2 through identical gates, so it is common mode at the
+preamp. `ladder_kick` and `slice_recovery` now go straight to gmin stepping for their
+operating points, since Newton from the guesses failed at ss_cold with the new phases.
