@@ -168,9 +168,10 @@ schematic unless they say extracted, and name their bench.
      - ``ladder_kick`` also prints the worst tap error as p1e falls, an own row at 1 mV.
        Three attempts on each row are recorded (``doc/attempts/ladder_tap_error.md`` and
        ``doc/attempts/ladder_sample_error.md``). A precharge ran too late to lead p2, and
-       the error at the sampling instant comes mostly from p1b rising just before the top
-       plates freeze. Both rows carry ``out_of_reach`` and stay listed with their best
-       figures.
+       the error at the sampling instant came mostly from p1b rising just before the top
+       plates froze. p1b is now made from the p1 request, which brought that error from
+       15 to 21 mV to 3 to 4 mV. Both rows carry ``out_of_reach`` and stay listed with
+       their best figures.
      - Own rows ``ladder_tap_error`` and ``ladder_sample_error`` (pending)
    * - F6
      - The recovery bench searched only +/-32 mV, stepped short of full scale and paired

@@ -10,6 +10,7 @@ that follow the second p2 (input at 0.35 V) and the fifth (0.85 V).
 | First cut | 26.0 mV | 20.3 mV | 32.9 mV |
 | Bodies on the driven side, replica gate, wells | 13.6 mV | 11.7 mV | 17.7 mV |
 | Drawn slice, extracted (capacitance only) | 16.7 mV | 16.5 mV | 20.7 mV |
+| Drawn slice, p1b from the p1 request (attempt 4) | 3.1 mV | 2.9 mV | 3.0 mV |
 
 Attempt 1 was made on the first cut, and attempts 2 and 3 on the slice with its gate bodies
 on the driven side, where the isolated p-wells add 55 to 77 fF to every tap for each slice
@@ -56,13 +57,16 @@ Recorded in `ladder_sample_error_2.md`.
 
 Recorded in `ladder_sample_error_3.md`.
 
+## Attempt 4: attempt 3 on the drawn slice
+
+Recorded in `ladder_sample_error_4.md`. The trimmed change of attempt 3 is now in the design.
+
 ## Where this leaves the row
 
-The row is missed. The best reading is 2.7 mV at tt and 2.3 mV at ff_cold with attempt 3,
-which fails the p1e lead at ss_cold, and 3.5 to 4.7 mV with its lead trimmed. The reading
-at the crossing depends on where three kicks fall against it: the dip of the falling p1e,
-the input-side gates' p1b and p1 edges, and the p1 kick's residue of 3 to 4 mV, which alone
-is above the limit. Attempt 3 shows that the taps can be within 1 mV at the moment the
-feedback pmos freezes the top plates, about 15 to 25 ps after the crossing, once no clock
-edge of the input-side gates comes before it. The row carries `out_of_reach` with these
-three attempts and stays in `signoff/pending`.
+The row is missed. With p1b made from the p1 request (attempt 4, extracted slice) it reads
+2.9 to 4.0 mV over the corners, against 15.4 to 20.7 mV before. What is left is the residue
+of the p1 kick, 3 to 4 mV, and the dip of the falling p1e, both of which come before the
+crossing. The taps are within 1 mV at the moment the feedback pmos freezes the top plates,
+about 15 to 25 ps after the crossing, only where no other edge lands near it. The row
+carries `out_of_reach` with attempts 1 to 3 and stays in `signoff/pending` with the best
+figure.

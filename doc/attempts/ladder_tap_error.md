@@ -11,6 +11,7 @@ tap). Each figure is the worst tap over the second sample (input at 0.35 V) and 
 | First cut | 17.7 mV | 26.9 mV | 29.0 mV |
 | Bodies on the driven side, replica gate, wells | 19.3 mV | 27.8 mV | 29.9 mV |
 | Drawn slice, extracted (capacitance only) | 18.9 mV | 29.4 mV | 25.1 mV |
+| Drawn slice, p1b from the p1 request | 23.7 mV | 37.0 mV | 27.8 mV |
 
 ## Mechanism
 
@@ -101,3 +102,9 @@ the window. A precharge could take most of the charge off the fine ladder, but o
 0.4 to 0.6 ns ahead of p2, which the half period does not have at 250 MS/s without losing
 the latch window. The row carries `out_of_reach` with these three attempts and stays in
 `signoff/pending`.
+
+Since then p1b is made from the p1 request, which takes the kick at the sampling instant off
+the stored taps (`ladder_sample_error_4.md`). p2b waits for p1b, so the reference gates'
+pmos closes later and this row now reads 20.0 to 37.0 mV over the corners. Both bottom
+plates of a slice see the tap through identical gates in p2, so this error is common mode at
+the preamp, and the threshold follows the tap as Cn stored it at the sampling instant.
