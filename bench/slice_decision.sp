@@ -11,6 +11,9 @@ xbias ibias nbias 0 lofaz_bias
 * starting guesses for the bias diode and for the nodes of the isolated p-wells, without which
 * the operating point fails at ss_cold (a few mismatch samples) and at ss_hot (the isolbox diodes)
 .nodeset v(ibias)=0.5 v(nbias)=0.5 v(vin)={vtap} v(ref)={vtap}
+* Newton from the guesses alone failed with fs devices at 1.08 V and -40 C, so the solver goes
+* straight to gmin stepping
+.option noopiter
 vtap tap_s 0 {vtap}
 rtap tap_s ref 100                           ; Thevenin resistance of a mid-ladder tap
 
