@@ -36,46 +36,44 @@ ladder (`doc/layout.md`).
 ## Results
 
 The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of
-commit 60569ce on 2026-12-25, with an empty HOME, on 8 cores with nothing else running. It
-took 72 minutes (4340 s) and exited 1. `signoff/lofaz.toml` ended SIGNOFF FAIL because one
-of the four model runs of the planted ladder fault stopped before printing: with the faulty
-ladder the kick deck found no operating point at ss_cold, since its tap guesses were the
-ideal taps. signoff therefore did not count the fault as caught, although the other three
-runs read a yield of 0 %. Every other failure of that configuration is listed in
-`signoff/pending`, and `signoff/lofaz_slice.toml` ended SIGNOFF PASS. Every transistor
-figure is the same as in the earlier CI run of fa7174c, which had no model.
+commit f341aff on 2026-12-25, with an empty HOME, on 8 cores. It took 71 minutes (4286 s)
+and exited 0. `signoff/lofaz.toml` ended SIGNOFF OPEN, with every failure listed in
+`signoff/pending` and all three planted faults of that configuration caught, and
+`signoff/lofaz_slice.toml` ended SIGNOFF PASS. One to six runs of `make crossings` shared
+the machine for the first 46 minutes of that run. The commit after it (cd50099) lets
+`slice_decision` go straight to gmin stepping; `signoff sim` of that bench on it printed the
+same figures at the five corners.
 
-The commits after that run try the kick deck from the tap guesses of the model's own ladder
-runs, then from the ideal taps, then with other solver settings
-(`doc/failures/model_operating_point.md`). The fault's four model runs were run again
-outside CI with `signoff sim` on a patched copy: both ss_cold runs on 364b8ec and both ss_hot
-runs on the commit before its last fallback read a yield of 0 %, and a clean ss_cold run on
-364b8ec read 100 % and 23.44 to 23.82 dB, as in CI. No whole CI run of those commits has
-been made yet.
+In that commit p1b is made from p1's own request, so the input gates' pmos turns off after
+the sampling instant (`doc/failures/p1b_sampling_kick.md`). Before, it kicked vin and every
+tap by 15 to 21 mV as Cn stored them, and the ramp's code transitions sat 16 to 22 mV above
+the ideal taps at tt. They now lie within -3.2 to +3.0 mV of them at tt, -5.0 to +4.9 mV at
+ss_cold and -3.2 to +3.8 mV at ff_cold (one ramp step is 4.2 mV), each paired with vin at its
+sampling instant.
 
 The Source column says what was simulated: "extracted" is the drawn slice extracted by
 Magic (capacitance only) with the other blocks on the schematic, "schematic" has no slice in
 it, "model" is the error-and-noise model with parameters from its own block runs on the
 extracted slice, and "logic" is Icarus or the routed encoder. signoff words every figure of
 the models configuration "on the schematic", but each run's netlist holds the extracted
-slice; `decision_time` at ss_cold reads 0.869 ns there, as in the drawn slice's own run,
-against 0.714 ns on the slice's schematic.
+slice; `decision_time` at ss_cold reads 0.871 ns there, against 0.714 ns on the slice's
+schematic.
 
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| Residual offset sigma (`offset_sigma`), 30 mismatch samples | at most 5 mV | 1.63 mV; 1.67 mV | ss_cold; ss_hot | extracted |
-| Latch decision time, 7.8 mV at the slice input (`decision_time`) | at most 1.6 ns | 0.869 ns (worst) | ss_cold | extracted |
+| Residual offset sigma (`offset_sigma`), 30 mismatch samples | at most 5 mV | 1.70 mV; 1.71 mV | ss_cold; ss_hot | extracted |
+| Latch decision time, 7.8 mV at the slice input (`decision_time`) | at most 1.6 ns | 0.871 ns (worst) | ss_cold | extracted |
 | Auto-zero loop phase margin (`preamp_phase_margin`) | at least 60 deg | 96.7 deg (worst) | ff_cold | schematic |
-| Max \|DNL\| on the 128-sample ramp (`dnl_typical`) | at most 0.5 LSB | 0.067 LSB | tt | extracted |
+| Max \|DNL\| on the 128-sample ramp (`dnl_typical`) | at most 0.5 LSB | 0.075 LSB | tt | extracted |
 | Codes present on the ramp (`codes_present`) | 16 | 16 | every corner | extracted |
 | Falling code steps on the ramp (`code_reversals`) | 0 | 0 | every corner | extracted |
-| Power (`power`) | at most 8 mW | 5.79 mW | tt | extracted |
+| Power (`power`) | at most 8 mW | 5.78 mW | tt | extracted |
 | Codes present at 350 MS/s (`codes_present_350`, stretch) | 16 | 16 | tt | extracted |
 | Encoder bench failures (`encoder_bench`) | 0 | 0 of 32,788 vectors | Icarus, RTL and gates | logic |
 | Unknown encoder outputs after reset (`encoder_reset`) | 0 | 0 | Icarus, RTL and gates | logic |
 | Model yield, 10,000 trials, max \|DNL\| and \|INL\| within 0.75 LSB (`model_yield`), 2 samples | at least 95 % | 100 %; 100 % | ss_cold; ss_hot | model |
-| Model SNDR near Nyquist (`model_sndr_nyquist`, stretch), 2 samples | at least 23.5 dB | 23.44 dB (worst; unmet at ss_cold sample 2), 23.82 to 25.17 dB elsewhere | every corner | model |
-| Model against transistors, 64-sample sine (`model_agreement`) | at most 1.5 dB | 0.011 dB (transistors 24.786 dB, model 24.775 dB) | tt | model; extracted |
+| Model SNDR near Nyquist (`model_sndr_nyquist`, stretch), 2 samples | at least 23.5 dB | 23.60 dB (worst, ff_hot sample 1), 23.67 and 23.79 dB at ss_cold | every corner | model |
+| Model against transistors, 64-sample sine (`model_agreement`) | at most 1.5 dB | 0.77 dB (transistors 24.79 dB, model 25.56 dB) | tt | model; extracted |
 | Encoder setup slack, routed (`encoder_setup_slack`) | at least 0 ns | 0.381 ns (slow; 1.304 ns fast) | slow and fast, 5 % derate | logic, routed |
 | Encoder hold slack, routed (`encoder_hold_slack`) | at least 0 ns | 0.118 ns (fast; 0.280 ns slow) | slow and fast, 5 % derate | logic, routed |
 | Detailed-route violations of the encoder (`encoder_route`) | 0 | 0 | | logic, routed |
@@ -96,55 +94,63 @@ The project's own rows on the macro:
 
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| Threshold shift after a full-scale step (`recovery_shift`) | at most 3.1 mV | 0.49, 11.2, 3.9, 0, 0.24 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot (unmet) | extracted |
-| Tap error 0.5 ns after p2 (`ladder_tap_error`) | at most 1 mV | 17.5 to 29.4 mV | every corner (unmet, out of reach) | extracted |
-| Tap error at the sampling instant (`ladder_sample_error`) | at most 1 mV | 15.4 to 20.7 mV | every corner (unmet, out of reach) | extracted |
+| Threshold shift after a full-scale step (`recovery_shift`) | at most 3.1 mV | 0.24, 12.2, 3.9, 0.24, 0.24 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot (unmet) | extracted |
+| Tap error 0.5 ns after p2 (`ladder_tap_error`) | at most 1 mV | 20.0 to 37.0 mV | every corner (unmet, out of reach) | extracted |
+| Tap error at the sampling instant (`ladder_sample_error`) | at most 1 mV | 2.9 to 4.0 mV | every corner (unmet, out of reach) | extracted |
 | Repeated inputs of the offset search that decide differently | 0 | 0 in 60 samples | ss_cold, ss_hot | extracted |
 | Latch alone, 23 mV through 3.5 kohm at the preamp's common mode | at most 0.8 ns | 0.783 ns | ss_cold | schematic |
-| Non-overlap of the input and reference gates, every device pair | at least 100 ps | 173 ps | ff_cold | schematic |
-| p1e falling ahead of p1 | 50 to 150 ps | 52.9 to 122 ps | ff_cold to ss_cold | schematic |
-| Latch window in the whole circuit | at least 0.8 ns | 0.98 ns | ss_hot | extracted |
-| Planted clock fault (`p1_request_upsized`) | caught | caught by `sampling_edge_lead_min` | ff_cold | schematic |
+| Non-overlap of the input and reference gates, every device pair | at least 100 ps | 136 ps | ff_cold | schematic |
+| p1e falling ahead of p1 | 50 to 150 ps | 63.0 to 145.0 ps | ff_cold to ss_cold | schematic |
+| Latch window in the whole circuit | at least 0.8 ns | 1.00 ns | ss_hot | extracted |
+| Planted clock fault (`p1_request_undersized`) | caught | caught by `sampling_edge_lead_max`: 180.5 ps | ss_cold | schematic |
 | Planted encoder fault (`padding_swapped`) | caught | caught by `encoder_bench`: 32,772 failures | | logic |
-| Planted ladder fault (`ladder_segment_long`) | caught | not counted in that run (one of its four model runs stopped, see below); yield 0 % in the other three | ss_cold, ss_hot | model |
+| Planted ladder fault (`ladder_segment_long`) | caught | caught by `model_yield`: 0 % in all four runs | ss_cold, ss_hot | model |
 
-Other figures of the same run: INL of 0.07 to 0.14 LSB and DNL of at most 0.10 LSB on the
-ramp at every corner, 4.7 to 7.0 mW over the corners, and A alpha of 1.52 to 2.29 in
-`slice_decision` (1.52 at ss_cold, where each small input follows a large one of the other
-sign and the slice keeps part of the previous sample). The code transitions of the ramp at
-tt sit 16 to 22 mV above the ideal taps, the same for every code (`signoff/pending`).
+Other figures of the same run: INL of 0.07 to 0.19 LSB and DNL of at most 0.10 LSB on the
+ramp at every corner, 4.69 to 7.00 mW over the corners, and A alpha of 1.26 to 2.21 in
+`slice_decision` (1.26 at ss_cold, where each small input follows a large one of the other
+sign and the slice keeps part of the previous sample).
 
-Each ramp run took 1559 to 1906 s of ngspice analysis time in that run, sharing the cores
-with the model's block runs, above the 10 CPU minutes asked. The encoder's 1262
-transistors cost about 60 % of every run. Four attempts on the solver's options are
-recorded in `doc/attempts/ramp_cpu_time.md`.
+The tap error 0.5 ns after p2 grew with the new p1b, because p2b waits for p1b and the
+reference gates' pmos closes later. Both bottom plates see the tap through identical gates
+in p2, so that error is common mode at the preamp, and the threshold follows the tap as Cn
+stored it at the sampling instant.
+
+Each ramp run took 1696 to 1998 s of ngspice analysis time in that run, above the 10 CPU
+minutes asked, and CI took 71 minutes against the 30 aimed at. Every extracted slice holds
+121 MOS and the encoder 1262, and device evaluation takes over 90 % of each run
+(`doc/attempts/ramp_cpu_time.md`).
 
 The slice's memory of the previous sample is the main open item. Putting both bodies of
 every bottom-plate gate on its driven side brought the shift at ss_cold from 55 mV to
-11.2 mV, and what is left comes from the common mode of the top plates, which the auto-zero
-loop returns only through the preamp loads (`doc/attempts/recovery_shift.md`). Both tap
-rows carry three attempts each and are held as out of reach
-(`doc/attempts/ladder_tap_error.md`, `doc/attempts/ladder_sample_error.md`).
+11.2 mV (12.2 mV with the new p1b), and what is left comes from the common mode of the top
+plates, which the auto-zero loop returns only through the preamp loads
+(`doc/attempts/recovery_shift.md`). Both tap rows carry three attempts each and are held as
+out of reach (`doc/attempts/ladder_tap_error.md`, `doc/attempts/ladder_sample_error.md`).
 
 The error-and-noise model (`doc/model.md`) takes its parameters from block runs that the
 `model` bench makes at each corner and mismatch sample: 32 slices in four decks of eight
 for offset, gain to the latch, memory of a full-scale previous sample and decision time,
 eight ladder instances, the ladder with its fifteen slices for the kick at the sampling
 instant and the held sine's gain and lag, and the preamp's `.noise`, whose comparator
-noise is an estimate. Its yield is 100 % in both mismatch samples at ss_cold and
-ss_hot, and 97.1 to 100 % at every other corner. Its near-Nyquist SNDR reads 23.44 to
-25.17 dB over the ten runs, under the stretch row's 23.5 dB at ss_cold sample 2 only. At
-ss_cold the slices keep 2.9 % of a previous sample's distance from the tap, and a decision
-needs more than 0.5 mV to finish within the latch window.
+noise is an estimate. Its yield is 100 % in both mismatch samples at ss_cold and ss_hot,
+and 99.84 to 100 % at every other corner. Its near-Nyquist SNDR reads 23.60 to 25.27 dB over
+the ten runs. At ss_cold the slices keep 3.2 % of a previous sample's distance from the tap,
+and a decision needs more than 0.43 to 0.48 mV to finish within the latch window. The
+model's SNDR on the 64-sample sine now reads 0.77 dB above the transistors', where it read
+0.01 dB below before p1b moved, while the transistors' codes gave the same 24.79 dB.
 
 The datasheet (`doc/datasheet.md`) carries the same run's figures, the power by supply and
 the plots.
 
 `make crossings` ran each block's shortest bench once, outside CI, at eight corners that
 cross the specification's ranges, with the drawn slice extracted (`doc/runs/crossings.md`,
-commit b02931d). `slice_recovery` found no operating point at fs 1.08 V -40 C, the
-recovery shift read 6.8 mV with ss MOS and bcs passives at 1.08 V -40 C, and both tap rows
-missed at every crossing. Every other bench ran and every other row held.
+commit 7a558d6, the design of the CI run above). `slice_decision` found no operating point
+at fs 1.08 V -40 C; with gmin stepping first (cd50099) it reads 0.618 ns there in a single
+`signoff sim` run, and the target has not been run again. The recovery shift read 7.3 mV
+with ss MOS and bcs passives at 1.08 V -40 C, and both tap rows missed at every crossing
+(22.7 to 33.4 mV after p2, 1.8 to 4.8 mV at the sampling instant). Every other bench ran and
+every other row held.
 
 ## Ports
 

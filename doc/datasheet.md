@@ -24,9 +24,10 @@ generator and encoder are schematic with estimated wire loads.
 
 | Event | Time |
 |---|---|
-| Sampling instant (p1e falling) | 0.26 ns after clk falls (tt) |
-| p1e falling ahead of p1 falling | 52.9 ps (ff_cold) to 122 ps (ss_cold) |
-| Latch clock lclk rising | 1.18 ns (tt), 1.77 ns (ss_cold), 0.78 ns (ff_cold) after clk falls |
+| Sampling instant (p1e falling) | 0.22 ns after clk falls (tt) |
+| p1e falling ahead of p1 falling | 63.0 ps (ff_cold) to 145 ps (ss_cold) |
+| p1b rising after p1e falling | 164 ps (tt), so the input gates open after the sampling instant |
+| Latch clock lclk rising | 1.19 ns (tt), 1.76 ns (ss_cold), 0.79 ns (ff_cold) after clk falls |
 | Code out | changes on each falling clk edge (eclk rising); read at the rising clk edge 2.5 periods after its sampling instant |
 
 rst_n must be held low for at least two clk periods after clk starts and released a quarter
@@ -37,35 +38,33 @@ and the pipeline takes two more, and the first capture holds the latches' power-
 ## Results
 
 Every figure below comes from the whole sign-off run that `.ci/run` made on a clean clone of
-commit 60569ce, with an empty HOME, on 8 cores (72 minutes). That run exited 1 on one
-planted fault alone, as the README explains, and the model is unchanged for the clean
-design since. "Extracted" is the drawn slice extracted by Magic
-(capacitance only) with the other blocks on the schematic; "model" is the error-and-noise
-model with parameters from block runs on the extracted slice at the same corner; "logic"
-is Icarus or the routed encoder.
+commit f341aff, with an empty HOME, on 8 cores (71 minutes, exit 0). "Extracted" is the
+drawn slice extracted by Magic (capacitance only) with the other blocks on the schematic;
+"model" is the error-and-noise model with parameters from block runs on the extracted slice
+at the same corner; "logic" is Icarus or the routed encoder.
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| Residual offset sigma, 30 mismatch samples | at most 5 mV | 1.63 mV; 1.67 mV | ss_cold; ss_hot | extracted |
-| Latch decision time, 7.8 mV at the slice input | at most 1.6 ns | 0.869 ns (worst) | ss_cold | extracted |
+| Residual offset sigma, 30 mismatch samples | at most 5 mV | 1.70 mV; 1.71 mV | ss_cold; ss_hot | extracted |
+| Latch decision time, 7.8 mV at the slice input | at most 1.6 ns | 0.871 ns (worst) | ss_cold | extracted |
 | Auto-zero loop phase margin | at least 60 deg | 96.7 deg (worst) | ff_cold | schematic |
-| Max \|DNL\|, 128-sample ramp | at most 0.5 LSB | 0.067 LSB | tt | extracted |
-| Max \|DNL\| and \|INL\|, ramp | | at most 0.10 and 0.14 LSB | every corner | extracted |
+| Max \|DNL\|, 128-sample ramp | at most 0.5 LSB | 0.075 LSB | tt | extracted |
+| Max \|DNL\| and \|INL\|, ramp | | at most 0.10 and 0.19 LSB | every corner | extracted |
 | Codes present, falling code steps | 16, 0 | 16, 0 | every corner | extracted |
-| Power | at most 8 mW | 5.79 mW (4.69 to 7.01 mW over the corners) | tt | extracted |
+| Power | at most 8 mW | 5.78 mW (4.69 to 7.00 mW over the corners) | tt | extracted |
 | Codes present at 350 MS/s (stretch) | 16 | 16 | tt | extracted |
 | Model yield, 10,000 trials, max \|DNL\| and \|INL\| within 0.75 LSB | at least 95 % | 100 % in both samples | ss_cold, ss_hot | model |
-| Model SNDR, 4096-sample sine at 2047/4096 fs (stretch) | at least 23.5 dB | 23.44 dB worst (ss_cold), 23.82 to 25.17 dB in the other nine runs | every corner, 2 samples | model |
-| Model against transistors, 64-sample sine at 31/64 fs | at most 1.5 dB | 0.011 dB: 24.786 dB on transistors, 24.775 dB in the model | tt | model; extracted |
+| Model SNDR, 4096-sample sine at 2047/4096 fs (stretch) | at least 23.5 dB | 23.60 dB worst (ff_hot), 23.67 to 25.27 dB in the other nine runs | every corner, 2 samples | model |
+| Model against transistors, 64-sample sine at 31/64 fs | at most 1.5 dB | 0.77 dB: 24.79 dB on transistors, 25.56 dB in the model | tt | model; extracted |
 | Encoder bench failures, unknown outputs after reset | 0, 0 | 0 of 32,788 vectors, 0 | RTL and gates | logic |
 | Encoder setup and hold slack, routed | at least 0 ns | 0.381 ns, 0.118 ns | slow and fast, 5 % derate | logic |
 | Encoder detailed-route violations | 0 | 0 | | logic |
 
 Figures not met are listed with their reasons in `signoff/pending`: the slice's threshold
-shift after a full-scale step at ss_cold and ss_hot (11.2 and 3.9 mV against 3.1 mV), the
-tap errors after the p2 kick and at the sampling instant (15 to 29 mV against 1 mV, held as
-out of reach after three attempts each), the model's near-Nyquist SNDR at ss_cold sample 2
-(stretch), and the CI time.
+shift after a full-scale step at ss_cold and ss_hot (12.2 and 3.9 mV against 3.1 mV), the
+tap errors after the p2 kick (20 to 37 mV against 1 mV, common mode at the preamp) and at the
+sampling instant (2.9 to 4.0 mV against 1 mV), both held as out of reach after three attempts
+each, and the CI time.
 
 ## Power by supply
 
@@ -77,9 +76,9 @@ Average power over the 128 samples of the ramp at 250 MS/s, from each bench sour
 | avdd | fifteen slices (preamps, latches) and the bias block | 3.22 mW | 2.58 mW | 3.88 mW |
 | dvdd | clock generator and encoder | 1.94 mW | 1.53 mW | 2.45 mW |
 | vrefp, vrefn | ladder | 0.63 mW | 0.58 mW | 0.68 mW |
-| all | | 5.79 mW | 4.69 mW | 7.01 mW |
+| all | | 5.78 mW | 4.69 mW | 7.00 mW |
 
-At 350 MS/s (tt) the total is 6.81 mW.
+At 350 MS/s (tt) the total is 6.80 mW.
 
 ## Model
 
@@ -91,16 +90,16 @@ for the DNL and INL yield and converts a 4096-sample sine at 2047/4096 of the sa
 
 | Parameter (model bench, same run) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Offset sigma over 32 slices | 2.44, 2.50 mV | 1.68, 1.83 mV | 2.02, 2.16 mV | 2.76, 2.91 mV | 3.72, 4.04 mV |
-| Memory, shift per volt of previous input | +0.02 % | -2.9 % | -0.92 % | +0.02 % | +0.02 % |
+| Offset sigma over 32 slices | 2.37, 2.60 mV | 1.67, 1.90 mV | 2.01, 2.30 mV | 2.71, 2.96 mV | 3.81, 4.11 mV |
+| Memory, shift per volt of previous input | +0.02 % | -3.2 % | -1.0 % | +0.03 % | +0.03 % |
 | Ladder segment sigma | 0.61, 0.62 % | 0.61, 0.63 % | 0.64, 0.66 % | 0.57, 0.58 % | 0.60, 0.61 % |
-| Kick at the sampling instant, range over taps | -10.1 to 1.1 mV | -12.2 to 4.3 mV | -10.6 to 3.8 mV | -11.0 to -0.1 mV | -10.6 to 0.0 mV |
-| Held sine's gain at 121 MHz | 0.967 | 0.90, 0.91 | 0.904, 0.906 | 0.987, 0.988 | 0.972 |
+| Kick at the sampling instant, range over taps | -1.7 to 4.8 mV | -6.3 to 6.5 mV | -4.7 to 5.8 mV | -0.7 to 4.2 mV | -0.7 to 4.7 mV |
+| Held sine's gain at 121 MHz | 0.967 | 0.90, 0.91 | 0.903, 0.905 | 0.989 | 0.972 |
 | Noise a decision (kT/C and preamp, estimate) | 674, 680 uV | 534, 538 uV | 714, 720 uV | 613, 618 uV | 824, 832 uV |
-| Decision time constant | 20 to 23 ps | 104 to 106 ps | 73 to 78 ps | 14 to 15 ps | 15 to 16 ps |
-| Overdrive still undecided when the latch window closes | below 1 fV | 0.50 to 0.55 mV | 0.44 to 0.55 mV | below 1 fV | below 1 fV |
-| Yield, 10,000 trials | 100 % | 100 % | 100 % | 99.87 to 99.97 % | 97.1 to 99.17 % |
-| Near-Nyquist SNDR | 24.45 to 24.87 dB | 23.44 to 23.82 dB | 24.19 to 24.57 dB | 24.92 to 25.17 dB | 24.27 to 24.75 dB |
+| Decision time constant | 20 to 24 ps | 105 to 111 ps | 74 ps | 14 to 15 ps | 15 to 17 ps |
+| Overdrive still undecided when the latch window closes | below 1 fV | 0.43 to 0.48 mV | 0.32 to 0.33 mV | below 1 fV | below 1 fV |
+| Yield, 10,000 trials | 100 % | 100 % | 100 % | 100 % | 99.84 to 99.97 % |
+| Near-Nyquist SNDR | 24.53 to 24.69 dB | 23.67 to 23.79 dB | 24.53 to 24.60 dB | 24.88 to 25.27 dB | 23.60 to 24.50 dB |
 
 Two values in a cell are the two mismatch samples. The offset sigma here spans slices on
 every tap, so it holds the offset's change along the range as well as the mismatch; the

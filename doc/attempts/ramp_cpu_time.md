@@ -111,3 +111,16 @@ taking fewer steps, and the codes need the steps that remain. The encoder costs 
 - a ramp run on a quieter machine, which moves the figure by about 15 % only.
 
 The row `ramp_cpu_time` stays in `signoff/pending` with the best figure.
+
+## Since the drawn slice
+
+The extracted slice holds 121 MOS, one for each finger, against 18 device lines with
+fingers on the schematic, so every run now evaluates about 3150 MOS and the encoder is about
+40 % of them. In a one-slice deck (`slice_offset`, one 13 ns transient at ss_cold) we compared
+the default solver with KLU, two copies of each running side by side: 4.7 and 4.8 s without
+KLU, 5.4 and 6.6 s with it. An eight-slice deck of the model read 90.5 s without KLU and
+79.7 s with it, with the same timepoints and iterations. Device evaluation takes over 90 % of
+the time, so the solver is not the lever either.
+
+The CI run of f341aff took 71 minutes (4286 s). One to six runs of `make crossings` shared
+the machine for its first 46 minutes, and its six ramps took 1696 to 1998 s each.
