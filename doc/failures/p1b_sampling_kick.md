@@ -23,7 +23,9 @@ falls, 164 ps after the p1e crossing at tt. The p1 request inverter went from in
 inv_4 to pull the p1e lead back under 150 ps at ss_cold (145 ps; 63 ps at ff_cold).
 
 The error that Cn stores fell to 2.9 to 4.0 mV over the corners (`ladder_kick`, extracted
-slice, `signoff sim` on the fix). p2b still waits for p1b, so the reference gates' pmos closes
+slice, `signoff sim` on the fix). In the ramp at tt (CI run of f341aff) vin now moves by
+-0.8 mV on average in the 200 ps before the p1e crossing, and dips by 7 mV in the 30 ps after
+it, when p1 falls. p2b still waits for p1b, so the reference gates' pmos closes
 later, and the tap error 0.5 ns after p2 grew from 17.5 to 29.4 mV to 20.0 to 37.0 mV. Both
 bottom plates see that error in p2 through identical gates, so it is common mode at the
 preamp. `ladder_kick` and `slice_recovery` now go straight to gmin stepping for their
