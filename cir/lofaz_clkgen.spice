@@ -40,7 +40,7 @@ xp1ebo2 p1eb p1eb_a dvdd vss sg13g2_inv_8
 xp1a p1_a p1_on dvdd vss sg13g2_inv_8
 xp1o1 p1 p1_a dvdd vss sg13g2_inv_16               $ 0.8 pF of switch gates, 32x in all
 xp1o2 p1 p1_a dvdd vss sg13g2_inv_16               $ keeps the p1e lead under 150 ps at ss_cold
-xp1ba p1b_a p1_on_n dvdd vss sg13g2_inv_4          $ fanout 8, slows p1b towards p1
+xp1ba p1b_a p1_on_n dvdd vss sg13g2_inv_4          $ fanout 8
 xp1bo1 p1b p1b_a dvdd vss sg13g2_inv_16            $ 1 pF, 32x in all
 xp1bo2 p1b p1b_a dvdd vss sg13g2_inv_16
 
