@@ -36,15 +36,14 @@ ladder (`doc/layout.md`).
 ## Results
 
 The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of
-commit f341aff on 2026-12-25, with an empty HOME, on 8 cores. It took 71 minutes (4286 s)
-and exited 0. `signoff/lofaz.toml` ended SIGNOFF OPEN, with every failure listed in
-`signoff/pending` and all three planted faults of that configuration caught, and
-`signoff/lofaz_slice.toml` ended SIGNOFF PASS. One to six runs of `make crossings` shared
-the machine for the first 46 minutes of that run. The commit after it (cd50099) lets
-`slice_decision` go straight to gmin stepping; `signoff sim` of that bench on it printed the
-same figures at the five corners.
+commit 621d133 on 2026-12-25, with an empty HOME, on 8 cores with nothing else running. It
+took 65 minutes (3925 s) and exited 0. `signoff/lofaz.toml` ended SIGNOFF OPEN, with every
+failure listed in `signoff/pending` and all three planted faults of that configuration
+caught, and `signoff/lofaz_slice.toml` ended SIGNOFF PASS. The CI run of f341aff, before
+`slice_decision` went straight to gmin stepping, printed the same figures (71 minutes, with
+runs of `make crossings` sharing the machine for its first 46 minutes).
 
-In that commit p1b is made from p1's own request, so the input gates' pmos turns off after
+In these commits p1b is made from p1's own request, so the input gates' pmos turns off after
 the sampling instant (`doc/failures/p1b_sampling_kick.md`). Before, it kicked vin and every
 tap by 15 to 21 mV as Cn stored them, and the ramp's code transitions sat 16 to 22 mV above
 the ideal taps at tt. They now lie within -3.2 to +3.0 mV of them at tt, -5.0 to +4.9 mV at
@@ -116,8 +115,8 @@ reference gates' pmos closes later. Both bottom plates see the tap through ident
 in p2, so that error is common mode at the preamp, and the threshold follows the tap as Cn
 stored it at the sampling instant.
 
-Each ramp run took 1696 to 1998 s of ngspice analysis time in that run, above the 10 CPU
-minutes asked, and CI took 71 minutes against the 30 aimed at. Every extracted slice holds
+Each ramp run took 1379 to 1660 s of ngspice analysis time in that run, above the 10 CPU
+minutes asked, and CI took 65 minutes against the 30 aimed at. Every extracted slice holds
 121 MOS and the encoder 1262, and device evaluation takes over 90 % of each run
 (`doc/attempts/ramp_cpu_time.md`).
 

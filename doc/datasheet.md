@@ -38,7 +38,7 @@ and the pipeline takes two more, and the first capture holds the latches' power-
 ## Results
 
 Every figure below comes from the whole sign-off run that `.ci/run` made on a clean clone of
-commit f341aff, with an empty HOME, on 8 cores (71 minutes, exit 0). "Extracted" is the
+commit 621d133, with an empty HOME, on 8 cores (65 minutes, exit 0). "Extracted" is the
 drawn slice extracted by Magic (capacitance only) with the other blocks on the schematic;
 "model" is the error-and-noise model with parameters from block runs on the extracted slice
 at the same corner; "logic" is Icarus or the routed encoder.

@@ -124,3 +124,6 @@ the time, so the solver is not the lever either.
 
 The CI run of f341aff took 71 minutes (4286 s). One to six runs of `make crossings` shared
 the machine for its first 46 minutes, and its six ramps took 1696 to 1998 s each.
+
+The CI run of 621d133, with nothing else running, took 65 minutes (3925 s), and its six ramps
+1379 to 1660 s each.
