@@ -50,6 +50,10 @@ the ideal taps at tt. They now lie within -3.2 to +3.0 mV of them at tt, -5.0 to
 ss_cold and -3.2 to +3.8 mV at ff_cold (one ramp step is 4.2 mV), each paired with vin at its
 sampling instant.
 
+The clock generator's internal nets carry no estimated wire load yet. With 3 fF on each, the
+p1e lead reads 158.8 ps at ss_cold, over its 150 ps limit, so the lead's margin rests on that
+omission (`signoff/pending`, row `clkgen_wire_loads`).
+
 The Source column says what was simulated: "extracted" is the drawn slice extracted by
 Magic (capacitance only) with the other blocks on the schematic, "schematic" has no slice in
 it, "model" is the error-and-noise model with parameters from its own block runs on the
