@@ -22,11 +22,12 @@ xsource clk clk_source source_supply 0 sg13g2_buf_4
 xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd 0 lofaz_clkgen
 
 * INPUT
-* each level is set 0.5 ns after the sampling instant (p1e falls about 2.1 ns after clk rises)
-vin vin_s 0 PWL(0 0.6 {1n+1*period+2.6n} 0.6 {1n+1*period+2.7n} 0.35
-+ {1n+2*period+2.6n} 0.35 {1n+2*period+2.7n} 0.85 {1n+3*period+2.6n} 0.85 {1n+3*period+2.7n} 0.45
-+ {1n+4*period+2.6n} 0.45 {1n+4*period+2.7n} 0.75 {1n+5*period+2.6n} 0.75 {1n+5*period+2.7n} 0.55
-+ {1n+6*period+2.6n} 0.55 {1n+6*period+2.7n} 0.65)
+* each level is reached in p2 by a 1 ns ramp from 0.4 ns after the sampling instant, 2.5 times
+* the steepest slope of a full-scale sine at 121 MHz
+vin vin_s 0 PWL(0 0.6 {1n+1*period+2.5n} 0.6 {1n+1*period+3.5n} 0.35
++ {1n+2*period+2.5n} 0.35 {1n+2*period+3.5n} 0.85 {1n+3*period+2.5n} 0.85 {1n+3*period+3.5n} 0.45
++ {1n+4*period+2.5n} 0.45 {1n+4*period+3.5n} 0.75 {1n+5*period+2.5n} 0.75 {1n+5*period+3.5n} 0.55
++ {1n+6*period+2.5n} 0.55 {1n+6*period+3.5n} 0.65)
 rin vin_s vin 50
 cwvin vin 0 90f
 

@@ -18,7 +18,7 @@ xsource clk clk_source source_supply 0 sg13g2_buf_4
 * clk starts low, so the phase lines start in p2. With the slices on the lines the operating
 * point failed at ss_cold without these guesses, so they are given and the solver goes straight
 * to gmin stepping.
-.nodeset v(clk)=0 v(p1)=0 v(p1b)={dvdd} v(p1e)=0 v(p1eb)={dvdd} v(p2)={dvdd} v(p2b)=0 v(lclk)={dvdd}
+.nodeset v(clk)=0 v(p1)=0 v(p1b)={dvdd} v(p1e)=0 v(p1eb)={dvdd} v(p2)={dvdd} v(p2b)=0 v(lclk)={dvdd} v(bst)=0
 .option noopiter
 xdut clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd 0 lofaz_clkgen
 
@@ -33,18 +33,18 @@ cwvin vin 0 90f
 * bottom plates sit on Cp and Cn, whose top plates carry the preamp's input (Cin). The preamp's
 * outputs are its rppd loads with half the tail current each, split by 4 uA so that every latch
 * decides the same way instead of hanging metastable on the lclk line.
-.subckt clocked_slice vin mid p1 p1b p1e p1eb p2 p2b lclk avdd
+.subckt clocked_slice vin mid p1 p1b p1e p1eb p2 p2b bst lclk avdd
 rtap mid ref 100                                   $ Thevenin resistance of a mid-ladder tap
-xsip vin xp p1 p1b vin vin lofaz_switch wn=8u wp=16u
-xsrp ref xp p2 p2b ref ref lofaz_switch wn=8u wp=16u
-xsin ref xn p1 p1b ref ref lofaz_switch wn=8u wp=16u
-xsrn ref xn p2 p2b ref ref lofaz_switch wn=8u wp=16u
+xsip vin xp p1 p1b bst vin vin lofaz_switch wn=8u wp=16u
+xsrp ref xp p2 p2b p2 ref ref lofaz_switch wn=8u wp=16u
+xsin ref xn p1 p1b p1 ref ref lofaz_switch wn=8u wp=16u
+xsrn ref xn p2 p2b p2 ref ref lofaz_switch wn=8u wp=16u
 cp gp xp 151f
 cn gn xn 151f
 cinp gp 0 100f
 cinn gn 0 100f
-xfbp dp gp p1e p1eb avdd 0 lofaz_switch wn=1u wp=6u
-xfbn dn gn p1e p1eb avdd 0 lofaz_switch wn=1u wp=6u
+xfbp dp gp p1e p1eb p1e avdd 0 lofaz_switch wn=1u wp=6u
+xfbn dn gn p1e p1eb p1e avdd 0 lofaz_switch wn=1u wp=6u
 xrp avdd dp 0 rppd w=1u l=19u b=0
 xrn avdd dn 0 rppd w=1u l=19u b=0
 itailp dp 0 77u
@@ -53,21 +53,26 @@ xlatch dp dn lclk t tb avdd 0 lofaz_latch
 .ends
 
 * FIFTEEN SLICES
-xslice1 vin mid p1 p1b p1e p1eb p2 p2b lclk avdd clocked_slice
-xslice2 vin mid p1 p1b p1e p1eb p2 p2b lclk avdd clocked_slice
-xslice3 vin mid p1 p1b p1e p1eb p2 p2b lclk avdd clocked_slice
-xslice4 vin mid p1 p1b p1e p1eb p2 p2b lclk avdd clocked_slice
-xslice5 vin mid p1 p1b p1e p1eb p2 p2b lclk avdd clocked_slice
-xslice6 vin mid p1 p1b p1e p1eb p2 p2b lclk avdd clocked_slice
-xslice7 vin mid p1 p1b p1e p1eb p2 p2b lclk avdd clocked_slice
-xslice8 vin mid p1 p1b p1e p1eb p2 p2b lclk avdd clocked_slice
-xslice9 vin mid p1 p1b p1e p1eb p2 p2b lclk avdd clocked_slice
-xslice10 vin mid p1 p1b p1e p1eb p2 p2b lclk avdd clocked_slice
-xslice11 vin mid p1 p1b p1e p1eb p2 p2b lclk avdd clocked_slice
-xslice12 vin mid p1 p1b p1e p1eb p2 p2b lclk avdd clocked_slice
-xslice13 vin mid p1 p1b p1e p1eb p2 p2b lclk avdd clocked_slice
-xslice14 vin mid p1 p1b p1e p1eb p2 p2b lclk avdd clocked_slice
-xslice15 vin mid p1 p1b p1e p1eb p2 p2b lclk avdd clocked_slice
+xslice1 vin mid p1 p1b p1e p1eb p2 p2b bst lclk avdd clocked_slice
+xslice2 vin mid p1 p1b p1e p1eb p2 p2b bst lclk avdd clocked_slice
+xslice3 vin mid p1 p1b p1e p1eb p2 p2b bst lclk avdd clocked_slice
+xslice4 vin mid p1 p1b p1e p1eb p2 p2b bst lclk avdd clocked_slice
+xslice5 vin mid p1 p1b p1e p1eb p2 p2b bst lclk avdd clocked_slice
+xslice6 vin mid p1 p1b p1e p1eb p2 p2b bst lclk avdd clocked_slice
+xslice7 vin mid p1 p1b p1e p1eb p2 p2b bst lclk avdd clocked_slice
+xslice8 vin mid p1 p1b p1e p1eb p2 p2b bst lclk avdd clocked_slice
+xslice9 vin mid p1 p1b p1e p1eb p2 p2b bst lclk avdd clocked_slice
+xslice10 vin mid p1 p1b p1e p1eb p2 p2b bst lclk avdd clocked_slice
+xslice11 vin mid p1 p1b p1e p1eb p2 p2b bst lclk avdd clocked_slice
+xslice12 vin mid p1 p1b p1e p1eb p2 p2b bst lclk avdd clocked_slice
+xslice13 vin mid p1 p1b p1e p1eb p2 p2b bst lclk avdd clocked_slice
+xslice14 vin mid p1 p1b p1e p1eb p2 p2b bst lclk avdd clocked_slice
+xslice15 vin mid p1 p1b p1e p1eb p2 p2b bst lclk avdd clocked_slice
+
+* BOOTSTRAP
+* drives the nmos of the fifteen input gates; it takes p1e and so loads the sampling edge
+xboot vin bst p1e avdd dvdd 0 lofaz_bootstrap
+cwbst bst 0 90f
 
 * LINE LOADS
 * as in the top netlist, about 450 um of Metal2 along the slice column
@@ -91,7 +96,8 @@ let half = v(dvdd)[0]/2
 
 * GATE THRESHOLDS
 * A gate between vin and a tap conducts once its nmos gate is 0.25 V above the lowest signal
-* (0.35 V) or its pmos gate 0.25 V below the highest (0.85 V). Both levels are 0.6 V.
+* (0.35 V) or its pmos gate 0.25 V below the highest (0.85 V). Both levels are 0.6 V. The input
+* gate's nmos sits on the bootstrapped line, its pmos on p1b.
 let nmos_on = 0.35 + 0.25
 let pmos_on = 0.85 - 0.25
 
@@ -135,9 +141,9 @@ while cycle < 6
   * Every pair of devices that can join vin to the tap through xp, at the gates' thresholds
   meas tran ref_off_n when v(p2)=$&nmos_on fall=1 td=$&start
   meas tran ref_off_p when v(p2b)=$&pmos_on rise=1 td=$&start
-  meas tran input_on_n when v(p1)=$&nmos_on rise=1 td=$&start
+  meas tran input_on_n when v(bst)=$&nmos_on rise=1 td=$&start
   meas tran input_on_p when v(p1b)=$&pmos_on fall=1 td=$&start
-  meas tran input_off_n when v(p1)=$&nmos_on fall=1 td=$&p1_rise
+  meas tran input_off_n when v(bst)=$&nmos_on fall=1 td=$&p1_rise
   meas tran input_off_p when v(p1b)=$&pmos_on rise=1 td=$&p1_rise
   meas tran ref_on_n when v(p2)=$&nmos_on rise=1 td=$&p1_fall
   meas tran ref_on_p when v(p2b)=$&pmos_on fall=1 td=$&p1_fall

@@ -38,9 +38,9 @@ xp1ebo1 p1eb p1eb_a dvdd vss sg13g2_inv_8          $ 390 fF, 16x in all
 xp1ebo2 p1eb p1eb_a dvdd vss sg13g2_inv_8
 
 * P1 DRIVERS
-xp1a p1_a p1_on dvdd vss sg13g2_inv_8
+xp1a p1_a p1_on dvdd vss sg13g2_inv_4                $ trims the p1e lead with the bootstrap on p1e
 xp1o1 p1 p1_a dvdd vss sg13g2_inv_16               $ 0.8 pF of switch gates, 32x in all
-xp1o2 p1 p1_a dvdd vss sg13g2_inv_16               $ keeps the p1e lead under 150 ps at ss_cold
+xp1o2 p1 p1_a dvdd vss sg13g2_inv_4               $ the input nmos left p1 for the line, so p1 needs less drive to keep its lead
 xp1ba p1b_a p1_on_n dvdd vss sg13g2_inv_4          $ fanout 8
 xp1bo1 p1b p1b_a dvdd vss sg13g2_inv_16            $ 1 pF, 32x in all
 xp1bo2 p1b p1b_a dvdd vss sg13g2_inv_16
