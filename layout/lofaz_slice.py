@@ -30,7 +30,7 @@ LATCH_RESET = (0.5, 0.13)                        # xm7 to xm10
 WELL_VIN = (8, 10)                               # isolbox w, l of the input gate and replica
 WELL_REF = (8, 14)                               # isolbox w, l of the tap's three gates
 
-PORTS = ["vin", "ref", "p1", "p1b", "p1e", "p1eb", "p2", "p2b", "lclk", "nbias", "t", "avdd", "vss"]
+PORTS = ["vin", "ref", "p1", "p1b", "p1e", "p1eb", "p2", "p2b", "bst", "lclk", "nbias", "t", "avdd", "vss"]
 LABELLED = PORTS + ["xp", "xn", "gp", "gn", "dp", "dn", "tb"]
 
 # LAYERS (layer, datatype)
@@ -353,7 +353,7 @@ def pmos_group(x0, y0, devices):
 # INPUT GATE AND REPLICA, BODIES ON VIN
 wn, wp = INPUT_GATE
 ix0, iy0, ix1, iy1 = isolbox(x, ROW, WELL_VIN)
-nmos_group(ix0 + 0.7, iy0 + 0.95, [(wn, "vin", "xp", "p1", "p1b"), (wn, "vin", "xn", "vss", "avdd")])
+nmos_group(ix0 + 0.7, iy0 + 0.95, [(wn, "vin", "xp", "bst", "p1b"), (wn, "vin", "xn", "vss", "avdd")])
 pmos_group(x + 1.0, ROW + WELL_VIN[0] + 4.2, [(wp, "vin", "xp", "p1b", "p1"), (wp, "vin", "xn", "avdd", "vss")])
 x += WELL_VIN[1] + 3.4
 
