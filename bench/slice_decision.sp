@@ -1,4 +1,6 @@
 Lofaz slice decision time
+.include $ROOT/cir/lofaz_bootstrap.spice
+.include $ROOT/bench/input_line.spice
 
 .param period = 4n
 .param vtap = 0.6
@@ -38,8 +40,11 @@ cp2b p2b 0 930f
 clclk lclk 0 170f
 celk eclk 0 80f
 
+* BOOTSTRAP
+xline vin bst p1e avdd dvdd 0 input_line
+
 * SLICE
-xslice vin ref p1 p1b p1e p1eb p2 p2b lclk nbias t avdd 0 lofaz_slice
+xslice vin ref p1 p1b p1e p1eb p2 p2b bst lclk nbias t avdd 0 lofaz_slice
 xwells vin ref avdd 0 lofaz_slice_wells
 ct t 0 20f
 
