@@ -32,6 +32,10 @@ review requires.
 Every pin is lifted on its own Metal3 riser to a Metal4 track of its net. The tracks run over the
 devices and are given out by the mean height of each net's pins. Device straps are on Metal2.
 
+The main nmos of the input gate has its gate on its own net bst, the bootstrapped line, while its
+dummy stays on p1b. Its gate strap goes up to a Metal4 track labelled bst in the same way as the
+phase lines, at the usual track and riser spacing.
+
 Asymmetric coupling onto the differential nets moved the threshold by more than the 7.8 mV of
 the decision bench in the first extraction (p1eb onto gp, lclk onto the latch's inner nodes).
 We therefore keep these rules:
@@ -47,22 +51,25 @@ We therefore keep these rules:
 | Check | Result |
 |---|---|
 | DRC, kit deck | 0 errors |
-| LVS, Magic and netgen | match, 13 ports |
+| LVS, Magic and netgen | match, 14 ports |
 | LU.b (own script) | 0 areas |
 | Wide-metal spacing (own script) | 0 places |
 
 | Corner | decision_time, extracted |
 |---|---|
-| tt | 0.492 ns |
-| ss_cold | 0.869 ns |
-| ss_hot | 0.844 ns |
-| ff_cold | 0.315 ns |
-| ff_hot | 0.364 ns |
+| tt | 0.500 ns |
+| ss_cold | 4.618 ns, wrong decision |
+| ss_hot | 4.618 ns, wrong decision |
+| ff_cold | 0.324 ns |
+| ff_hot | 0.371 ns |
 
-These figures come from the whole sign-off run of `signoff/lofaz_slice.toml`, which ended
-SIGNOFF PASS. Magic finds 258 fF of wiring in all. The extracted top plates carry about 18 fF
-each against the 2 fF estimated on the schematic, and A alpha at tt reads 2.29 in
-`slice_decision` where the schematic gives 2.56.
+These figures come from the whole sign-off run of `signoff/lofaz_slice.toml` on the slice with
+the bst port, where `slice_decision` drives bst from the input line fixture and its bootstrap.
+The run ended SIGNOFF FAIL on decision_time alone. At both ss corners the third decision, on
+plus 7.8 mV, comes out wrong and the output toggles only one period later. The schematic slice
+in the same deck at ss_cold gives 4.50 ns, so the drawn slice is not the cause. In that run the
+line takes about 1.3 ns to rise in p1, and vin has not settled at the sampling instant. Magic finds
+258 fF of wiring in all, 1.3 fF of it on bst. A alpha at tt reads 2.22 in `slice_decision`.
 
 ## Own rule script
 
