@@ -1,5 +1,4 @@
 Lofaz slice decision time
-.include $ROOT/cir/lofaz_bootstrap.spice
 .include $ROOT/bench/input_line.spice
 
 .param period = 4n

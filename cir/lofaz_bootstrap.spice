@@ -12,9 +12,12 @@ cbp b vss 8f                                       $ bottom plate to substrate, 
 * to fall 60 ps after the sampling instant at ff_cold and is down well before p2. Taken from
 * p1's fall, it came down only 41 ps before p2 there.
 xp1en p1en p1e dvdd vss sg13g2_inv_8               $ 64 um of pull-down gate
-* The reset lets go one buffer later than the pull-down and comes back with p1e's fall.
+* The bottom-plate reset follows p1e one buffer later at both edges. It lets go once the line
+* has its first charge, and it comes back after the freeze, once the line has turned xmin off.
+* Taken straight from p1e's fall, it shorted vin to vss through xmin and pulled vin down by
+* 118 mV before the top plates froze at ss_hot.
 xp1ed p1ed p1e dvdd vss sg13g2_buf_1
-xreset reset p1e p1ed dvdd vss sg13g2_nand2_2
+xreset reset p1ed dvdd vss sg13g2_inv_4
 
 * BOTTOM PLATE
 * The switch to vin takes the line as its gate and sits in an isolated p-well on b, so its
