@@ -23,6 +23,7 @@ BENCHES = {
     "slice_decision": [],
     "preamp_loop": [],
     "clkgen_timing": [],
+    "bootstrap_line": [],
 }
 
 
