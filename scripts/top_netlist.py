@@ -21,10 +21,13 @@ def top(name, encoder):
         "* CLOCKS",
         "xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd vss lofaz_clkgen",
         "",
+        "* BOOTSTRAP OF THE INPUT GATES",
+        "xboot vin bst p1e avdd dvdd vss lofaz_bootstrap",
+        "",
         "* SLICES",
     ]
     for k in range(1, SLICES + 1):
-        lines.append(f"xslice{k} vin ref{k} p1 p1b p1e p1eb p2 p2b lclk nbias t{k} avdd vss lofaz_slice")
+        lines.append(f"xslice{k} vin ref{k} p1 p1b p1e p1eb p2 p2b bst lclk nbias t{k} avdd vss lofaz_slice")
         lines.append(f"xwells{k} vin ref{k} avdd vss lofaz_slice_wells")
     lines += [
         "",
@@ -34,7 +37,7 @@ def top(name, encoder):
         "* WIRE LOADS",
         "* lines along the slice column, about 450 um of Metal2 at 0.2 fF/um",
     ]
-    lines += [f"cw{net} {net} vss 90f" for net in ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "lclk", "vin", "nbias")]
+    lines += [f"cw{net} {net} vss 90f" for net in ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "bst", "lclk", "vin", "nbias")]
     lines.append("* taps to the slices, about 50 um each")
     lines += [f"cwref{k} ref{k} vss 10f" for k in range(1, SLICES + 1)]
     lines.append("* thermometer lines to the encoder, about 100 um each")
