@@ -44,6 +44,10 @@ vin vin_s 0 PWL(0 0.35 10.6n 0.35 10.7n 0.85)
 rin vin_s vin 50
 cwin vin 0 90f
 
+* BOOTSTRAP OF THE INPUT GATES
+xboot vin bst p1e avdd dvdd 0 lofaz_bootstrap
+cwbst bst 0 90f                                    $ the line along the slice column, as in the top netlist
+
 * CLOCKS
 * clk starts high, so the operating point is found with the feedback switches closed
 vclk clk_s 0 PULSE({dvdd} 0 {period/2} 50p 50p {period/2 - 50p} {period})
@@ -60,49 +64,49 @@ clclk lclk 0 90f
 celk eclk 0 60f
 
 * SLICES
-xslice1 vin ref1 p1 p1b p1e p1eb p2 p2b lclk nbias t1 avdd 0 lofaz_slice
+xslice1 vin ref1 p1 p1b p1e p1eb p2 p2b bst lclk nbias t1 avdd 0 lofaz_slice
 xwells1 vin ref1 avdd 0 lofaz_slice_wells
 ct1 t1 0 20f
-xslice2 vin ref2 p1 p1b p1e p1eb p2 p2b lclk nbias t2 avdd 0 lofaz_slice
+xslice2 vin ref2 p1 p1b p1e p1eb p2 p2b bst lclk nbias t2 avdd 0 lofaz_slice
 xwells2 vin ref2 avdd 0 lofaz_slice_wells
 ct2 t2 0 20f
-xslice3 vin ref3 p1 p1b p1e p1eb p2 p2b lclk nbias t3 avdd 0 lofaz_slice
+xslice3 vin ref3 p1 p1b p1e p1eb p2 p2b bst lclk nbias t3 avdd 0 lofaz_slice
 xwells3 vin ref3 avdd 0 lofaz_slice_wells
 ct3 t3 0 20f
-xslice4 vin ref4 p1 p1b p1e p1eb p2 p2b lclk nbias t4 avdd 0 lofaz_slice
+xslice4 vin ref4 p1 p1b p1e p1eb p2 p2b bst lclk nbias t4 avdd 0 lofaz_slice
 xwells4 vin ref4 avdd 0 lofaz_slice_wells
 ct4 t4 0 20f
-xslice5 vin ref5 p1 p1b p1e p1eb p2 p2b lclk nbias t5 avdd 0 lofaz_slice
+xslice5 vin ref5 p1 p1b p1e p1eb p2 p2b bst lclk nbias t5 avdd 0 lofaz_slice
 xwells5 vin ref5 avdd 0 lofaz_slice_wells
 ct5 t5 0 20f
-xslice6 vin ref6 p1 p1b p1e p1eb p2 p2b lclk nbias t6 avdd 0 lofaz_slice
+xslice6 vin ref6 p1 p1b p1e p1eb p2 p2b bst lclk nbias t6 avdd 0 lofaz_slice
 xwells6 vin ref6 avdd 0 lofaz_slice_wells
 ct6 t6 0 20f
-xslice7 vin ref7 p1 p1b p1e p1eb p2 p2b lclk nbias t7 avdd 0 lofaz_slice
+xslice7 vin ref7 p1 p1b p1e p1eb p2 p2b bst lclk nbias t7 avdd 0 lofaz_slice
 xwells7 vin ref7 avdd 0 lofaz_slice_wells
 ct7 t7 0 20f
-xslice8 vin ref8 p1 p1b p1e p1eb p2 p2b lclk nbias t8 avdd 0 lofaz_slice
+xslice8 vin ref8 p1 p1b p1e p1eb p2 p2b bst lclk nbias t8 avdd 0 lofaz_slice
 xwells8 vin ref8 avdd 0 lofaz_slice_wells
 ct8 t8 0 20f
-xslice9 vin ref9 p1 p1b p1e p1eb p2 p2b lclk nbias t9 avdd 0 lofaz_slice
+xslice9 vin ref9 p1 p1b p1e p1eb p2 p2b bst lclk nbias t9 avdd 0 lofaz_slice
 xwells9 vin ref9 avdd 0 lofaz_slice_wells
 ct9 t9 0 20f
-xslice10 vin ref10 p1 p1b p1e p1eb p2 p2b lclk nbias t10 avdd 0 lofaz_slice
+xslice10 vin ref10 p1 p1b p1e p1eb p2 p2b bst lclk nbias t10 avdd 0 lofaz_slice
 xwells10 vin ref10 avdd 0 lofaz_slice_wells
 ct10 t10 0 20f
-xslice11 vin ref11 p1 p1b p1e p1eb p2 p2b lclk nbias t11 avdd 0 lofaz_slice
+xslice11 vin ref11 p1 p1b p1e p1eb p2 p2b bst lclk nbias t11 avdd 0 lofaz_slice
 xwells11 vin ref11 avdd 0 lofaz_slice_wells
 ct11 t11 0 20f
-xslice12 vin ref12 p1 p1b p1e p1eb p2 p2b lclk nbias t12 avdd 0 lofaz_slice
+xslice12 vin ref12 p1 p1b p1e p1eb p2 p2b bst lclk nbias t12 avdd 0 lofaz_slice
 xwells12 vin ref12 avdd 0 lofaz_slice_wells
 ct12 t12 0 20f
-xslice13 vin ref13 p1 p1b p1e p1eb p2 p2b lclk nbias t13 avdd 0 lofaz_slice
+xslice13 vin ref13 p1 p1b p1e p1eb p2 p2b bst lclk nbias t13 avdd 0 lofaz_slice
 xwells13 vin ref13 avdd 0 lofaz_slice_wells
 ct13 t13 0 20f
-xslice14 vin ref14 p1 p1b p1e p1eb p2 p2b lclk nbias t14 avdd 0 lofaz_slice
+xslice14 vin ref14 p1 p1b p1e p1eb p2 p2b bst lclk nbias t14 avdd 0 lofaz_slice
 xwells14 vin ref14 avdd 0 lofaz_slice_wells
 ct14 t14 0 20f
-xslice15 vin ref15 p1 p1b p1e p1eb p2 p2b lclk nbias t15 avdd 0 lofaz_slice
+xslice15 vin ref15 p1 p1b p1e p1eb p2 p2b bst lclk nbias t15 avdd 0 lofaz_slice
 xwells15 vin ref15 avdd 0 lofaz_slice_wells
 ct15 t15 0 20f
 

@@ -23,11 +23,11 @@ vref ref_s 0 0.6
 rref ref_s ref 100                            ; Thevenin resistance of a mid-ladder tap
 
 * SLICE FRONT END
-xsi vin xp p1 p1b vin vin lofaz_switch wn=8u wp=16u
-xsrp ref xp p2 p2b ref ref lofaz_switch wn=8u wp=16u
-xsnp ref xn p1 p1b ref ref lofaz_switch wn=8u wp=16u
-xsnn ref xn p2 p2b ref ref lofaz_switch wn=8u wp=16u
-xsdn vin xn 0 avdd vin vin lofaz_switch wn=8u wp=16u
+xsi vin xp p1 p1b p1 vin vin lofaz_switch wn=8u wp=16u
+xsrp ref xp p2 p2b p2 ref ref lofaz_switch wn=8u wp=16u
+xsnp ref xn p1 p1b p1 ref ref lofaz_switch wn=8u wp=16u
+xsnn ref xn p2 p2b p2 ref ref lofaz_switch wn=8u wp=16u
+xsdn vin xn 0 avdd 0 vin vin lofaz_switch wn=8u wp=16u
 xwells vin ref avdd 0 lofaz_slice_wells
 xcp1 gp xp cap_cmim w=7.1u l=7.1u
 xcp2 gp xp cap_cmim w=7.1u l=7.1u
@@ -38,8 +38,8 @@ cbn xn 0 4f
 cwp gp 0 18f                                   ; top-plate wiring of the drawn slice
 cwn gn 0 18f
 xpre gp gn dp dn nbias avdd 0 lofaz_preamp
-xfp fp gp p1 p1b avdd 0 lofaz_switch wn=1u wp=6u
-xfn fn gn p1 p1b avdd 0 lofaz_switch wn=1u wp=6u
+xfp fp gp p1 p1b p1 avdd 0 lofaz_switch wn=1u wp=6u
+xfn fn gn p1 p1b p1 avdd 0 lofaz_switch wn=1u wp=6u
 
 * LATCH LOAD IN RESET
 * lclk is low for the loop analysis, then one latch cycle gives the reset kick

@@ -1,5 +1,6 @@
 Lofaz slice decision time
 
+.include $ROOT/bench/input_line.spice
 .param period = 4n
 .param vtap = 0.6
 
@@ -28,8 +29,9 @@ rin vin_s vin 50
 vclk clk_s 0 PULSE({dvdd} 0 {period/2} 50p 50p {period/2 - 50p} {period})
 rclk clk_s clk 50
 xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd 0 lofaz_clkgen
-* the fourteen other slices on the phase lines
-cp1 p1 0 760f
+* the fourteen other slices on the phase lines; p1 carries about 15 fF less a slice, since the
+* input gate's 8 um nmos sits on the bootstrapped line
+cp1 p1 0 550f
 cp1b p1b 0 930f
 cp1e p1e 0 250f
 cp1eb p1eb 0 360f
@@ -39,7 +41,9 @@ clclk lclk 0 170f
 celk eclk 0 80f
 
 * SLICE
-xslice vin ref p1 p1b p1e p1eb p2 p2b lclk nbias t avdd 0 lofaz_slice
+* the bootstrap drives this input gate and the other fourteen on the line
+xline vin bst p1e avdd dvdd 0 input_line
+xslice vin ref p1 p1b p1e p1eb p2 p2b bst lclk nbias t avdd 0 lofaz_slice
 xwells vin ref avdd 0 lofaz_slice_wells
 ct t 0 20f
 
