@@ -2,6 +2,7 @@ Lofaz slice recovery from a full-scale step
 * Seven slices find their thresholds together. Slices 1, 3, 4 and 6 see the far end of the
 * range for three samples before the searched one, and slices 2, 5 and 7 see the searched
 * input throughout. The searches move the input sources with alter and no reset.
+.include $ROOT/bench/input_line.spice
 .param period = 4n
 
 * SUPPLIES AND BIAS
@@ -51,8 +52,9 @@ rs7 in7_s in7 50
 vclk clk_s 0 PULSE({dvdd} 0 0.5n 50p 50p {period/2 - 50p} {period})
 rclk clk_s clk 50
 xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd 0 lofaz_clkgen
-* the eight other slices on the phase lines
-cp1 p1 0 480f
+* the eight other slices on the phase lines; p1 carries about 15 fF less a slice, since the
+* input gate's 8 um nmos sits on the bootstrapped line
+cp1 p1 0 360f
 cp1b p1b 0 600f
 cp1e p1e 0 180f
 cp1eb p1eb 0 250f
@@ -62,25 +64,34 @@ clclk lclk 0 130f
 celk eclk 0 60f
 
 * SLICES
-xslice1 in1 taplow p1 p1b p1e p1eb p2 p2b lclk nbias t1 avdd 0 lofaz_slice
+* Each input has its own bootstrap, which drives the slice's input gate and the other
+* fourteen on that line, as in the macro.
+xline1 in1 bst1 p1e avdd dvdd 0 input_line
+xslice1 in1 taplow p1 p1b p1e p1eb p2 p2b bst1 lclk nbias t1 avdd 0 lofaz_slice
 xwells1 in1 taplow avdd 0 lofaz_slice_wells
 ct1 t1 0 20f
-xslice2 in2 taplow p1 p1b p1e p1eb p2 p2b lclk nbias t2 avdd 0 lofaz_slice
+xline2 in2 bst2 p1e avdd dvdd 0 input_line
+xslice2 in2 taplow p1 p1b p1e p1eb p2 p2b bst2 lclk nbias t2 avdd 0 lofaz_slice
 xwells2 in2 taplow avdd 0 lofaz_slice_wells
 ct2 t2 0 20f
-xslice3 in3 tapmid p1 p1b p1e p1eb p2 p2b lclk nbias t3 avdd 0 lofaz_slice
+xline3 in3 bst3 p1e avdd dvdd 0 input_line
+xslice3 in3 tapmid p1 p1b p1e p1eb p2 p2b bst3 lclk nbias t3 avdd 0 lofaz_slice
 xwells3 in3 tapmid avdd 0 lofaz_slice_wells
 ct3 t3 0 20f
-xslice4 in4 tapmid p1 p1b p1e p1eb p2 p2b lclk nbias t4 avdd 0 lofaz_slice
+xline4 in4 bst4 p1e avdd dvdd 0 input_line
+xslice4 in4 tapmid p1 p1b p1e p1eb p2 p2b bst4 lclk nbias t4 avdd 0 lofaz_slice
 xwells4 in4 tapmid avdd 0 lofaz_slice_wells
 ct4 t4 0 20f
-xslice5 in5 tapmid p1 p1b p1e p1eb p2 p2b lclk nbias t5 avdd 0 lofaz_slice
+xline5 in5 bst5 p1e avdd dvdd 0 input_line
+xslice5 in5 tapmid p1 p1b p1e p1eb p2 p2b bst5 lclk nbias t5 avdd 0 lofaz_slice
 xwells5 in5 tapmid avdd 0 lofaz_slice_wells
 ct5 t5 0 20f
-xslice6 in6 taphigh p1 p1b p1e p1eb p2 p2b lclk nbias t6 avdd 0 lofaz_slice
+xline6 in6 bst6 p1e avdd dvdd 0 input_line
+xslice6 in6 taphigh p1 p1b p1e p1eb p2 p2b bst6 lclk nbias t6 avdd 0 lofaz_slice
 xwells6 in6 taphigh avdd 0 lofaz_slice_wells
 ct6 t6 0 20f
-xslice7 in7 taphigh p1 p1b p1e p1eb p2 p2b lclk nbias t7 avdd 0 lofaz_slice
+xline7 in7 bst7 p1e avdd dvdd 0 input_line
+xslice7 in7 taphigh p1 p1b p1e p1eb p2 p2b bst7 lclk nbias t7 avdd 0 lofaz_slice
 xwells7 in7 taphigh avdd 0 lofaz_slice_wells
 ct7 t7 0 20f
 
@@ -204,6 +215,56 @@ while step < 11
   let step = step + 1
 end
 
+* SPLIT AT THE FOUND THRESHOLDS
+* One more transient with every input at its found threshold, read at the searched sample's
+* sampling instant. Both bottom plates then move to the same tap in p2, so the preamp holds
+* (gp - gn) + alpha (xn - xp), and a stepped slice's threshold moves against its still
+* slice's by the differences of
+*   vin - xp           xp lagging vin, already at the slice input
+*   xn - ref           the tap side, already at the slice input
+*   (gp - gn)/alpha    the top plates, referred through the gain from bottom to top plate
+* which add up to the shift within the search's 0.25 mV and the preamp's nonlinearity. vin is
+* the source's level, so the xp part holds the drop across the 50 ohm source too, and ref is
+* the tap node that the two slices share. alpha is fitted over the still slices in the next
+* sample, with their inputs 20 mV above their thresholds: the change of gp - gn against that
+* of xp - xn from the sampling instant to 20 ps before lclk rises, so that a slice whose bottom
+* plate moves little weighs little. That step comes after the searched sample's instant.
+let vtest = tap + (low + high)/2
+let vprev = still*vtest + (1 - still)*previous
+let vnext = vtest + 0.02*still
+foreach k 1 2 3 4 5 6 7
+  let index = $k - 1
+  let before = vprev[index]
+  let after = vtest[index]
+  let next = vnext[index]
+  alter @vs{$k}[pwl] = [ 0 $&before 9.1n $&before 9.2n $&after 13.1n $&after 13.2n $&next ]
+  alter @vs{$k}[dc] = $&before
+end
+save v(p1e) v(lclk) v(taplow) v(tapmid) v(taphigh)
+foreach k 1 2 3 4 5 6 7
+  save v(xslice{$k}.xp) v(xslice{$k}.xn) v(xslice{$k}.gp) v(xslice{$k}.gn)
+end
+tran 20p 18.6n
+let supply = -10
+meas tran supply find v(avdd) at=1n
+if supply lt 0
+  echo "slice_recovery: no supply level read in the split"
+  quit 1
+end
+let half = supply/2
+* the first falls of p1e after 11 ns and after 15 ns are the searched sample's instant and the next
+let sampled = -1
+meas tran sampled when v(p1e)=$&half fall=1 td=11n
+let again = -1
+meas tran again when v(p1e)=$&half fall=1 td=15n
+let latched = -1
+meas tran latched when v(lclk)=$&half rise=1 td=$&again
+if (sampled lt 11e-9) | (again lt 15e-9) | (latched le again)
+  echo "slice_recovery: the split's instants were not found"
+  quit 1
+end
+let compared = latched - 20e-12
+
 * SHIFTS AGAINST THE STILL SLICES
 let found = 1000*(low + high)/2
 let shift_low = found[0] - found[1]
@@ -211,10 +272,112 @@ let shift_mid_up = found[2] - found[4]
 let shift_mid_down = found[3] - found[4]
 let shift_high = found[5] - found[6]
 let shift = max(max(abs(shift_low), abs(shift_high)), max(abs(shift_mid_up), abs(shift_mid_down)))
-echo "shift_low_mv = $&shift_low"
-echo "shift_mid_up_mv = $&shift_mid_up"
-echo "shift_mid_down_mv = $&shift_mid_down"
-echo "shift_high_mv = $&shift_high"
+
+let threshold = tap + (low + high)/2
+let tapnode = tap*0
+let reads = 0
+let node = -10
+meas tran node find v(taplow) at=$&sampled
+let tapnode[0] = node
+let tapnode[1] = node
+let reads = reads + (node gt 0)
+let node = -10
+meas tran node find v(tapmid) at=$&sampled
+let tapnode[2] = node
+let tapnode[3] = node
+let tapnode[4] = node
+let reads = reads + (node gt 0)
+let node = -10
+meas tran node find v(taphigh) at=$&sampled
+let tapnode[5] = node
+let tapnode[6] = node
+let reads = reads + (node gt 0)
+
+let lag = tap*0
+let side = tap*0
+let plates = tap*0
+let moved = 0
+let dragged = 0
+foreach k 1 2 3 4 5 6 7
+  let index = $k - 1
+  let xp_at = -10
+  let xn_at = -10
+  let gp_at = -10
+  let gn_at = -10
+  meas tran xp_at find v(xslice{$k}.xp) at=$&sampled
+  meas tran xn_at find v(xslice{$k}.xn) at=$&sampled
+  meas tran gp_at find v(xslice{$k}.gp) at=$&sampled
+  meas tran gn_at find v(xslice{$k}.gn) at=$&sampled
+  let reads = reads + (xp_at gt 0) + (xn_at gt 0) + (gp_at gt 0) + (gn_at gt 0)
+  let lag[index] = threshold[index] - xp_at
+  let side[index] = xn_at - tapnode[index]
+  let plates[index] = gp_at - gn_at
+  if still[index]
+    let xp_at = -10
+    let xn_at = -10
+    let gp_at = -10
+    let gn_at = -10
+    let xp_late = -10
+    let xn_late = -10
+    let gp_late = -10
+    let gn_late = -10
+    meas tran xp_at find v(xslice{$k}.xp) at=$&again
+    meas tran xn_at find v(xslice{$k}.xn) at=$&again
+    meas tran gp_at find v(xslice{$k}.gp) at=$&again
+    meas tran gn_at find v(xslice{$k}.gn) at=$&again
+    meas tran xp_late find v(xslice{$k}.xp) at=$&compared
+    meas tran xn_late find v(xslice{$k}.xn) at=$&compared
+    meas tran gp_late find v(xslice{$k}.gp) at=$&compared
+    meas tran gn_late find v(xslice{$k}.gn) at=$&compared
+    let reads = reads + (xp_at gt 0) + (xn_at gt 0) + (gp_at gt 0) + (gn_at gt 0)
+    let reads = reads + (xp_late gt 0) + (xn_late gt 0) + (gp_late gt 0) + (gn_late gt 0)
+    let moved = moved + ((xp_late - xn_late) - (xp_at - xn_at))^2
+    let dragged = dragged + ((gp_late - gn_late) - (gp_at - gn_at))*((xp_late - xn_late) - (xp_at - xn_at))
+  end
+end
+* three taps, four nodes on each slice and eight more on each still slice
+if reads ne 55
+  echo "slice_recovery: $&reads of 55 split reads taken"
+  quit 1
+end
+if sqrt(moved) lt 0.01
+  echo "slice_recovery: the still slices' bottom plates moved by less than 10 mV in p2"
+  quit 1
+end
+let alpha = dragged/moved
+if (alpha lt 0.2) | (alpha gt 1)
+  echo "slice_recovery: alpha read outside 0.2 to 1"
+  quit 1
+end
+let part_xp = 1000*lag
+let part_tap = 1000*side
+let part_top = 1000*plates/alpha
+
+* FIGURES
+echo "alpha = $&alpha"
+compose stepped values 0 2 3 5
+compose matching values 1 4 4 6
+let shifts = vector(4)
+let shifts[0] = shift_low
+let shifts[1] = shift_mid_up
+let shifts[2] = shift_mid_down
+let shifts[3] = shift_high
+let pair = 0
+foreach name low mid_up mid_down high
+  let one = stepped[pair]
+  let other = matching[pair]
+  let shift_part = shifts[pair]
+  let xp_part = part_xp[one] - part_xp[other]
+  let tap_part = part_tap[one] - part_tap[other]
+  let top_part = part_top[one] - part_top[other]
+  let sum = xp_part + tap_part + top_part
+  echo "shift_{$name}_mv = $&shift_part"
+  echo "split_{$name}_xp_mv = $&xp_part"
+  echo "split_{$name}_tap_mv = $&tap_part"
+  echo "split_{$name}_top_mv = $&top_part"
+  echo "split_{$name}_sum_mv = $&sum"
+  let pair = pair + 1
+end
 echo "shift_mv = $&shift"
 .endc
 .end
