@@ -115,3 +115,92 @@ about a sixth. The next candidate is a restore of both top plates to a low-imped
 of the auto-zero level once the latch has decided, fed by one shared replica of the preamp
 half-circuit. It adds a bias line and a block, so it needs the plan's review first. The row
 stays in `signoff/pending`.
+
+## Attempt 6: bootstrapped input gates
+
+The nmos of each input gate takes the line of `lofaz_bootstrap` (its first cut) in place of
+p1, and its pmos stays on p1b. Each of the bench's seven inputs has its own bootstrap,
+loaded by the other fourteen input gates' nmos and their Cp as in the macro (the bench
+fixture of the input line), and p1 carries about 15 fF less for each slice that its
+capacitor stands for. The bench now also prints the split of each stepped slice's shift at
+the found thresholds, each part against the matching still slice and referred to the slice
+input, the top plates through alpha. The figures come from `signoff sim
+signoff/lofaz.toml slice_recovery --corner C --schematic` on commit 0999567. They are
+schematic runs, since the drawn slice has no bst port yet.
+
+The design review (G1) expected the xp part of the ref8 slice to fall from 8.1 mV to about
+1 mV at ss_cold, with the tap side (2.5 mV of the opposite sign) and the top plates
+(3.0 mV) left about as they were.
+
+| Corner | Stepped slice | Shift | xp lagging vin | Tap side | Top plates | Sum of parts |
+|---|---|---|---|---|---|---|
+| ss_cold | ref1 from 0.85 V | -97.17 mV | -7.84 mV | -1.22 mV | -90.58 mV | -99.65 mV |
+| ss_cold | ref8 from 0.35 V | 27.34 mV | 5.00 mV | 1.90 mV | 19.03 mV | 25.93 mV |
+| ss_cold | ref8 from 0.85 V | -47.85 mV | -13.33 mV | -1.25 mV | -28.94 mV | -43.52 mV |
+| ss_cold | ref15 from 0.35 V | 48.34 mV | 24.87 mV | 0.87 mV | 25.20 mV | 50.94 mV |
+| ss_hot | ref1 from 0.85 V | -59.81 mV | -5.61 mV | -0.52 mV | -54.85 mV | -60.97 mV |
+| ss_hot | ref8 from 0.35 V | 16.36 mV | 2.73 mV | 0.24 mV | 13.89 mV | 16.86 mV |
+| ss_hot | ref8 from 0.85 V | -27.10 mV | -7.17 mV | -0.46 mV | -20.15 mV | -27.78 mV |
+| ss_hot | ref15 from 0.35 V | 40.28 mV | 13.13 mV | 0.67 mV | 28.34 mV | 42.14 mV |
+| tt | ref1 from 0.85 V | -1.95 mV | -0.54 mV | 0.20 mV | -1.75 mV | -2.08 mV |
+| tt | ref8 from 0.35 V | 0.24 mV | 0.19 mV | -0.33 mV | 0.34 mV | 0.20 mV |
+| tt | ref8 from 0.85 V | -0.73 mV | -0.28 mV | 0.31 mV | -0.96 mV | -0.93 mV |
+| tt | ref15 from 0.35 V | 0.49 mV | 0.30 mV | -0.45 mV | 0.62 mV | 0.48 mV |
+
+alpha read 0.635 at ss_cold, 0.675 at ss_hot and 0.630 at tt.
+
+| Worst shift | ss_cold | ss_hot | tt |
+|---|---|---|---|
+| Before, attempt 5 design (CI runs of 58fcc85 and 4040170, extracted; tt on the schematic of 5c57f33) | 13.2 mV | 4.15 mV | 0.49 mV |
+| Measured | 97.17 mV | 59.81 mV | 1.95 mV |
+
+| ref8 from 0.35 V at ss_cold | Predicted | Measured |
+|---|---|---|
+| xp lagging vin | about 1 mV | 5.00 mV |
+| Tap side | about -2.5 mV | 1.90 mV |
+| Top plates | about 3.0 mV | 19.03 mV |
+| Sum of parts | about 1.5 mV | 25.93 mV |
+| Shift | | 27.34 mV |
+
+The shift grew at every corner, and the top plates carry most of it. A transient at the
+ss_cold thresholds, with the line saved, shows why. When p1 starts, the boost capacitor's
+bottom plate is let go at the same edge that joins its top plate to the line, while the
+device from vin to that bottom plate still has the low line on its gate. The bottom plate
+falls to -0.45 V, and the line then climbs only as fast as that device drags the bottom
+plate back to vin. It reaches vin plus 0.5 V, where the 8 um nmos starts to conduct, 0.70,
+1.01 and 1.27 ns after p1 rises on the lines of the stepped ref1, ref8 and ref15 slices,
+out of 1.50 ns of p1, and it is 0.81, 0.75 and 0.64 V above vin at the sampling instant.
+At tt the same start takes 0.44 ns of 1.66 ns (`slice_decision`). Until then the input gate
+of a low or mid-range input is off, so the loop pulls the top plates back by moving xp and
+not the stored charge. When the gate opens, xp is pulled back to vin and drags the top
+plate with it, with too little of p1 left. The still slices lose the same time, but their
+top plates have no excursion to return.
+
+The fixture adds a memory of its own. It holds the other fourteen bottom plates at the
+previous input through p2, whereas in the macro they sit on their taps, and with the slow
+line the charge they return kicked the stepped ref1 input to 0.362 V against its source's
+0.284 V. The bench's p1e also carries seven bootstraps where the macro has one, which
+delays the sampling instant by roughly 40 ps at ss_cold. Two diagnostic copies of the
+ss_cold deck, kept out of the project, separate the two causes. In the second, p1 is about
+50 ps shorter, since the bootstraps' load on p1e goes with them.
+
+| ss_cold, diagnostic copy | Worst shift | ref1 | ref8 up | ref8 down | ref15 |
+|---|---|---|---|---|---|
+| The fixture's fourteen plates on 0.6 V in p2 | 70.07 mV | -70.07 mV | 12.94 mV | -15.14 mV | 5.13 mV |
+| The same, and an ideal line at vin plus 0.83 of the supply while p1e is high | 1.71 mV | -1.71 mV | -0.98 mV | 0.49 mV | 0.73 mV |
+
+With the ideal line, the ref8 shifts split into an xp part of 1.36 and -1.42 mV and a tap
+side of -3.22 and 3.19 mV, which is close to what the review expected.
+
+## Where the bootstrap's first cut leaves the row
+
+The row is missed by more than before, at 97.17 mV at ss_cold and 59.81 mV at ss_hot, and
+it now reads 1.95 mV at tt. The split points at the start of the line in p1, not at the
+slice. The next lever is to bring the line up within about 0.1 ns of p1, as the block's own
+sizing assumes. The boost capacitor's bottom plate could be held at vss until the line has
+taken the capacitor's charge, or taken to vin by a clocked device, so that the device whose
+gate is the line starts fully on. After that, the ideal-line copy says the tap side is the
+largest part, and the asymmetry between the bootstrapped input gate and Cn's plain p1 gate
+would be the next thing to measure. The fixture should also put the fourteen other bottom
+plates on a tap level in p2, as the macro does, before any figure of this bench is
+compared with the row. The row stays in `signoff/pending`.
