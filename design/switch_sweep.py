@@ -31,7 +31,7 @@ def deck(section, temp, vdd, wn, wp, nwell, pwell):
 vdd vdd 0 {vdd}
 von on 0 {vdd}
 vonb onb 0 0
-xs a b on onb {nwell} {pwell} lofaz_switch wn={wn}u wp={wp}u
+xs a b on onb on {nwell} {pwell} lofaz_switch wn={wn}u wp={wp}u
 vprobe a b 0.01
 * a well on the driven side a sits 10 mV from b
 vlevel b 0 0.5
