@@ -8,26 +8,23 @@ xcb2 a b cap_cmim w=22.4u l=22.4u
 cbp b vss 8f                                       $ bottom plate to substrate, about 0.008 fF/um2
 
 * CLOCKS
-* The pull-down and the bottom-plate reset follow p1e through one inverter, so the line starts
+* The pull-down follows p1e through one inverter, so the line starts
 * to fall 60 ps after the sampling instant at ff_cold and is down well before p2. Taken from
 * p1's fall, it came down only 41 ps before p2 there.
 xp1en p1en p1e dvdd vss sg13g2_inv_8               $ 64 um of pull-down gate
-* The bottom-plate reset follows p1e one buffer later at both edges. It lets go once the line
-* has its first charge, and it comes back after the freeze, once the line has turned xmin off.
-* Taken straight from p1e's fall, it shorted vin to vss through xmin and pulled vin down by
-* 118 mV before the top plates froze at ss_hot.
+* The bottom-plate reset lets go as p1e rises and comes back one buffer after p1e falls, once
+* the falling line has turned xmin off. Taken straight from p1e's fall, it shorted vin to vss
+* through xmin and pulled vin down by 118 mV before the top plates froze at ss_hot. Let go one
+* buffer after p1e rises, it kept the input gate off for 0.5 ns of p1 at ss_cold.
 xp1ed p1ed p1e dvdd vss sg13g2_buf_1
-xreset reset p1ed dvdd vss sg13g2_inv_4
+xreset reset p1e p1ed dvdd vss sg13g2_nor2_2
 
 * BOTTOM PLATE
 * The switch to vin takes the line as its gate and sits in an isolated p-well on b, so its
 * oxide sees the drive of the input gates and never the line's full 1.8 V.
 xmin vin bst b b sg13_lv_nmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u   $ lifts b to vin in about 0.3 ns at ss_cold
 xwellb b avdd vss isolbox w=6u l=8u
-* b is held at vss until the line has taken its first charge. Left floating, b fell to
-* -0.48 V at ss_cold and the line took 1.3 ns to rise. Driven to vin at once, it lifted a
-* ahead of the line, and xmch returned a tenth of the boost to avdd.
-xmbg b reset vss vss sg13_lv_nmos w=32u l=0.13u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u   $ holds b within 50 mV while the line charges
+xmbg b reset vss vss sg13_lv_nmos w=32u l=0.13u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u   $ takes b from vin to vss in about 0.1 ns
 
 * TOP PLATE
 * Both pmos have their nwell on a, the highest node. The charging pmos takes the line as its
