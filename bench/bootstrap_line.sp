@@ -19,7 +19,7 @@ xsource clk clk_source source_supply 0 sg13g2_buf_4
 .nodeset v(clk)=0 v(p1)=0 v(p1b)={dvdd} v(p1e)=0 v(p1eb)={dvdd} v(p2)={dvdd} v(p2b)=0 v(lclk)={dvdd}
 .nodeset v(bst)=0 v(vin)=0.6
 .option noopiter
-xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd 0 lofaz_clkgen
+xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk p1r_n dvdd 0 lofaz_clkgen
 
 * INPUT
 * each level is reached in p2 by a 1 ns ramp from 0.4 ns after the sampling instant, 2.5 times
@@ -32,7 +32,7 @@ rin vin_s vin 50
 cwvin vin 0 90f
 
 * BOOTSTRAP
-xboot vin bst p1e avdd dvdd 0 lofaz_bootstrap
+xboot vin bst p1e p1r_n avdd dvdd 0 lofaz_bootstrap
 cwbst bst 0 90f                                    $ the line along the slice column, as in the top netlist
 
 * SLICE LOAD

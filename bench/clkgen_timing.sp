@@ -20,7 +20,7 @@ xsource clk clk_source source_supply 0 sg13g2_buf_4
 * to gmin stepping.
 .nodeset v(clk)=0 v(p1)=0 v(p1b)={dvdd} v(p1e)=0 v(p1eb)={dvdd} v(p2)={dvdd} v(p2b)=0 v(lclk)={dvdd} v(bst)=0
 .option noopiter
-xdut clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd 0 lofaz_clkgen
+xdut clk p1 p1b p1e p1eb p2 p2b lclk eclk p1r_n dvdd 0 lofaz_clkgen
 
 * MID-RANGE INPUT AND TAPS
 vmid mid 0 0.6
@@ -71,7 +71,7 @@ xslice15 vin mid p1 p1b p1e p1eb p2 p2b bst lclk avdd clocked_slice
 
 * BOOTSTRAP
 * drives the nmos of the fifteen input gates; it takes p1e and so loads the sampling edge
-xboot vin bst p1e avdd dvdd 0 lofaz_bootstrap
+xboot vin bst p1e p1r_n avdd dvdd 0 lofaz_bootstrap
 cwbst bst 0 90f
 
 * LINE LOADS

@@ -45,14 +45,14 @@ rin vin_s vin 50
 cwin vin 0 90f
 
 * BOOTSTRAP OF THE INPUT GATES
-xboot vin bst p1e avdd dvdd 0 lofaz_bootstrap
+xboot vin bst p1e p1r_n avdd dvdd 0 lofaz_bootstrap
 cwbst bst 0 90f                                    $ the line along the slice column, as in the top netlist
 
 * CLOCKS
 * clk starts high, so the operating point is found with the feedback switches closed
 vclk clk_s 0 PULSE({dvdd} 0 {period/2} 50p 50p {period/2 - 50p} {period})
 rclk clk_s clk 50
-xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd 0 lofaz_clkgen
+xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk p1r_n dvdd 0 lofaz_clkgen
 * phase-line wiring
 cp1 p1 0 90f
 cp1b p1b 0 90f

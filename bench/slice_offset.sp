@@ -29,7 +29,7 @@ rin vin_s vin 50
 * moves before the first fall, so it comes at 0.5 ns rather than half a period.
 vclk clk_s 0 PULSE({dvdd} 0 0.5n 50p 50p {period/2 - 50p} {period})
 rclk clk_s clk 50
-xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd 0 lofaz_clkgen
+xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk p1r_n dvdd 0 lofaz_clkgen
 * the fourteen other slices on the phase lines; p1 carries about 15 fF less a slice, since the
 * input gate's 8 um nmos sits on the bootstrapped line
 cp1 p1 0 550f
@@ -43,7 +43,7 @@ celk eclk 0 80f
 
 * SLICE
 * the bootstrap drives this input gate and the other fourteen on the line
-xline vin bst p1e avdd dvdd 0 input_line
+xline vin bst p1e p1r_n avdd dvdd 0 input_line
 xslice vin ref p1 p1b p1e p1eb p2 p2b bst lclk nbias t avdd 0 lofaz_slice
 xwells vin ref avdd 0 lofaz_slice_wells
 ct t 0 20f

@@ -51,7 +51,7 @@ rs7 in7_s in7 50
 * moves before the first fall, so it comes at 0.5 ns rather than half a period.
 vclk clk_s 0 PULSE({dvdd} 0 0.5n 50p 50p {period/2 - 50p} {period})
 rclk clk_s clk 50
-xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd 0 lofaz_clkgen
+xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk p1r_n dvdd 0 lofaz_clkgen
 * the eight other slices on the phase lines; p1 carries about 15 fF less a slice, since the
 * input gate's 8 um nmos sits on the bootstrapped line
 cp1 p1 0 360f
@@ -68,31 +68,31 @@ celk eclk 0 60f
 * load p1e with about 0.3 pF, so p1e has no capacitor for the other slices and still carries
 * about 90 fF more than in the macro. Through a buffer they let the line rise 0.1 ns late at
 * ss_cold instead.
-xline1 in1 bst1 p1e avdd dvdd 0 input_line
+xline1 in1 bst1 p1e p1r_n avdd dvdd 0 input_line
 xslice1 in1 taplow p1 p1b p1e p1eb p2 p2b bst1 lclk nbias t1 avdd 0 lofaz_slice
 xwells1 in1 taplow avdd 0 lofaz_slice_wells
 ct1 t1 0 20f
-xline2 in2 bst2 p1e avdd dvdd 0 input_line
+xline2 in2 bst2 p1e p1r_n avdd dvdd 0 input_line
 xslice2 in2 taplow p1 p1b p1e p1eb p2 p2b bst2 lclk nbias t2 avdd 0 lofaz_slice
 xwells2 in2 taplow avdd 0 lofaz_slice_wells
 ct2 t2 0 20f
-xline3 in3 bst3 p1e avdd dvdd 0 input_line
+xline3 in3 bst3 p1e p1r_n avdd dvdd 0 input_line
 xslice3 in3 tapmid p1 p1b p1e p1eb p2 p2b bst3 lclk nbias t3 avdd 0 lofaz_slice
 xwells3 in3 tapmid avdd 0 lofaz_slice_wells
 ct3 t3 0 20f
-xline4 in4 bst4 p1e avdd dvdd 0 input_line
+xline4 in4 bst4 p1e p1r_n avdd dvdd 0 input_line
 xslice4 in4 tapmid p1 p1b p1e p1eb p2 p2b bst4 lclk nbias t4 avdd 0 lofaz_slice
 xwells4 in4 tapmid avdd 0 lofaz_slice_wells
 ct4 t4 0 20f
-xline5 in5 bst5 p1e avdd dvdd 0 input_line
+xline5 in5 bst5 p1e p1r_n avdd dvdd 0 input_line
 xslice5 in5 tapmid p1 p1b p1e p1eb p2 p2b bst5 lclk nbias t5 avdd 0 lofaz_slice
 xwells5 in5 tapmid avdd 0 lofaz_slice_wells
 ct5 t5 0 20f
-xline6 in6 bst6 p1e avdd dvdd 0 input_line
+xline6 in6 bst6 p1e p1r_n avdd dvdd 0 input_line
 xslice6 in6 taphigh p1 p1b p1e p1eb p2 p2b bst6 lclk nbias t6 avdd 0 lofaz_slice
 xwells6 in6 taphigh avdd 0 lofaz_slice_wells
 ct6 t6 0 20f
-xline7 in7 bst7 p1e avdd dvdd 0 input_line
+xline7 in7 bst7 p1e p1r_n avdd dvdd 0 input_line
 xslice7 in7 taphigh p1 p1b p1e p1eb p2 p2b bst7 lclk nbias t7 avdd 0 lofaz_slice
 xwells7 in7 taphigh avdd 0 lofaz_slice_wells
 ct7 t7 0 20f

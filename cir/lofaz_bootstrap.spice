@@ -1,4 +1,4 @@
-.subckt lofaz_bootstrap vin bst p1e avdd dvdd vss
+.subckt lofaz_bootstrap vin bst p1e p1r_n avdd dvdd vss
 
 * BOOST CAPACITOR
 * Top plate a, bottom plate b. The line carries 15 input-gate nmos of 8 um and 90 fF of wire,
@@ -8,21 +8,23 @@ xcb2 a b cap_cmim w=22.4u l=22.4u
 cbp b vss 8f                                       $ bottom plate to substrate, about 0.008 fF/um2
 
 * CLOCKS
-* The pull-down follows p1e through one inverter, so the line starts
-* to fall 60 ps after the sampling instant at ff_cold and is down well before p2. Taken from
-* p1's fall, it came down only 41 ps before p2 there.
-xp1en p1en p1e dvdd vss sg13g2_inv_8               $ 64 um of pull-down gate
-* The bottom-plate reset lets go as p1e rises and comes back one buffer after p1e falls, once
-* the falling line has turned xmin off. Taken straight from p1e's fall, it shorted vin to vss
-* through xmin and pulled vin down by 118 mV before the top plates froze at ss_hot. Let go one
-* buffer after p1e rises, it kept the input gate off for 0.5 ns of p1 at ss_cold.
-xp1ed p1ed p1e dvdd vss sg13g2_buf_1
-xreset reset p1e p1ed dvdd vss sg13g2_nor2_2
+* The line is up from the p1e request (p1r_n low) until p1e falls, so it starts two stages
+* ahead of p1e and still falls after the sampling instant. Started from p1e, it rose only
+* 0.5 to 0.7 ns into p1 at ss_cold, and the floating bottom plate of a low input was dragged
+* by its own top plate meanwhile.
+xp1en p1en p1e dvdd vss sg13g2_inv_8               $ 48 um of pull-down gate and the two nands
+xon1 on p1r_n p1en dvdd vss sg13g2_nand2_2         $ p1e request or p1e, two in parallel for 50 fF
+xon2 on p1r_n p1en dvdd vss sg13g2_nand2_2
+* The bottom-plate reset lets go as the line starts and comes back one buffer after it ends,
+* once the falling line has turned xmin off. Taken straight from p1e's fall, it shorted vin
+* to vss through xmin and pulled vin down by 118 mV before the top plates froze at ss_hot.
+xond ond on dvdd vss sg13g2_buf_1
+xreset reset on ond dvdd vss sg13g2_nor2_2
 
 * BOTTOM PLATE
 * The switch to vin takes the line as its gate and sits in an isolated p-well on b, so its
 * oxide sees the drive of the input gates and never the line's full 1.8 V.
-xmin vin bst b b sg13_lv_nmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u   $ lifts b to vin in about 0.3 ns at ss_cold
+xmin vin bst b b sg13_lv_nmos w=32u l=0.13u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u   $ lifts b to vin in about 0.3 ns at ss_cold
 xwellb b avdd vss isolbox w=6u l=8u
 xmbg b reset vss vss sg13_lv_nmos w=32u l=0.13u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u   $ takes b from vin to vss in about 0.1 ns
 
@@ -31,15 +33,17 @@ xmbg b reset vss vss sg13_lv_nmos w=32u l=0.13u ng=1 ad=10.88p as=10.88p pd=64.6
 * gate, which rides with a in p1.
 xmch a bst avdd a sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u    $ restores a within 0.5 ns at ss_cold
 xmtop a c bst a sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u     $ moves the line by 1 V in about 0.1 ns
-xmcon c p1e b vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u       $ slow on purpose, spreads the line's first charge over 0.1 ns
-xmcoff c p1e avdd avdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ holds c at avdd while a recharges
+xmcon c on b vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u       $ takes c below a less a threshold within 0.1 ns
+xmcoff c on avdd avdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ holds c at avdd while a recharges
 
 * LINE PULL-DOWN
-* Stacked, so that neither device sees more than the supply: the upper gate on avdd keeps m
-* below avdd less a threshold while the line is boosted.
-xmpd1 bst avdd m vss sg13_lv_nmos w=32u l=0.13u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u   $ line from 1.8 V to 0.6 V in about 50 ps at ff_cold
-xmpd2 m p1en vss vss sg13_lv_nmos w=32u l=0.13u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u
-* m is lifted from avdd as p1e rises, so the line's first charge comes from the supply. Without
+* Stacked, so that no device sees more than the supply: the upper gate on avdd keeps m below
+* avdd less a threshold while the line is boosted. The lower two make the and of p1e's
+* complement and the request's, so the line lets go with the request and comes down with p1e.
+xmpd1 bst avdd m vss sg13_lv_nmos w=48u l=0.13u ng=1 ad=16.32p as=16.32p pd=96.68u ps=96.68u   $ line from 1.8 V to 0.6 V in about 50 ps at ff_cold
+xmpd2 m p1en n vss sg13_lv_nmos w=48u l=0.13u ng=1 ad=16.32p as=16.32p pd=96.68u ps=96.68u
+xmpd3 n p1r_n vss vss sg13_lv_nmos w=48u l=0.13u ng=1 ad=16.32p as=16.32p pd=96.68u ps=96.68u
+* m is lifted from avdd as the line starts, so the line's first charge comes from the supply. Without
 * it, xmpd2's channel charge pulled m and the line 50 mV below vss at ff_cold.
-xmpre avdd p1e m vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpre avdd on m vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 .ends

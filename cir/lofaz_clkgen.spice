@@ -1,4 +1,4 @@
-.subckt lofaz_clkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd vss
+.subckt lofaz_clkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk p1r_n dvdd vss
 
 * CLOCK SPLIT
 * clk_n (one stage) and clk_p (two stages) are sized to cross together at tt. p1e follows clk_n
@@ -14,6 +14,11 @@ xeclk eclk clk dvdd vss sg13g2_inv_4               $ 80 fF, one inversion so ecl
 xp1eon1 p1e_on clk_n p2 dvdd vss sg13g2_nor2_2     $ two in parallel for the series-pmos rise
 xp1eon2 p1e_on clk_n p2 dvdd vss sg13g2_nor2_2
 xp1eonn p1e_on_n p2b clk_p dvdd vss sg13g2_nand2_2 $ p2b on the pin next to the output, it comes last
+
+* BOOTSTRAP START
+* The p1e request, inverted, lets the bootstrap start its line two stages ahead of p1e, about
+* 0.3 ns at ss_cold. Started from p1e, the line rose only 0.5 to 0.7 ns into p1 there.
+xp1r p1r_n p1e_on dvdd vss sg13g2_inv_4                $ 48 um of the bootstrap's pull-down
 
 * P1 REQUEST
 * One more stage than p1e, and the heavier p1 load, give the 86 ps lead of p1 over p1e at tt.
@@ -75,4 +80,5 @@ cwp1b_a p1b_a vss 3f
 cwp2_a p2_a vss 3f
 cwp2b_a p2b_a vss 3f
 cwlclk_d lclk_d vss 3f
+cwp1r_n p1r_n vss 3f
 .ends

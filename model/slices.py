@@ -101,7 +101,7 @@ def netlist(corner, nbias, group, point):
               "* clk starts high, so the operating point is found with the feedback switches closed",
               f"vclk clk_s 0 PULSE({{dvdd}} 0 {FIRST_FALL} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})",
               "rclk clk_s clk 50",
-              f"xclkgen{g} clk p1{g} p1b{g} p1e{g} p1eb{g} p2{g} p2b{g} lclk{g} eclk{g} dvdd 0 lofaz_clkgen",
+              f"xclkgen{g} clk p1{g} p1b{g} p1e{g} p1eb{g} p2{g} p2b{g} lclk{g} eclk{g} p1r_n{g} dvdd 0 lofaz_clkgen",
               f"celk{g} eclk{g} 0 80f",
               "* the seven other slices of a macro on the phase lines, half of slice_offset's fourteen",
               f"cp1{g} p1{g} 0 380f", f"cp1b{g} p1b{g} 0 465f", f"cp1e{g} p1e{g} 0 125f",

@@ -19,10 +19,10 @@ def top(name, encoder):
         "xbias ibias nbias vss lofaz_bias",
         "",
         "* CLOCKS",
-        "xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd vss lofaz_clkgen",
+        "xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk p1r_n dvdd vss lofaz_clkgen",
         "",
         "* BOOTSTRAP OF THE INPUT GATES",
-        "xboot vin bst p1e avdd dvdd vss lofaz_bootstrap",
+        "xboot vin bst p1e p1r_n avdd dvdd vss lofaz_bootstrap",
         "",
         "* SLICES",
     ]
