@@ -8,6 +8,7 @@ LSB = 0.03125
 VREFN, VREFP = 0.35, 0.85
 TAPS = 15
 LIMIT_LSB = 0.75
+TRACK_AMPLITUDE = 0.24          # the block run's sine; the held sine's level is in its units
 
 
 @dataclass
@@ -24,8 +25,9 @@ class Parameters:
     window: float               # lclk rising to the next p1 rising, s
     kick_levels: np.ndarray     # steady inputs at which the kick was read, V
     kick_errors: np.ndarray     # tap error less input error at the sampling instant, rows by level
-    track_gain: float           # held sine over source sine, near Nyquist
-    track_lag: float            # phase lag of the held sine, rad
+    track_offset: float         # held sine against the same input held steady, V
+    track_in_phase: np.ndarray  # G(u) = G0 + G1 u + G2 u^2, u the source's level in amplitudes
+    track_quadrature: np.ndarray  # L(u), likewise; gain hypot(G, L), lag atan2(L, G)
 
 
 def ideal_taps():
@@ -52,10 +54,20 @@ def static_taps(p):
     return taps + p.tap_error + np.diagonal(kick_error(p, taps))
 
 
+def track_response(p, level):
+    """Gain and lag (rad) of the held sine at a source level, in amplitudes of the block run's sine."""
+    powers = np.asarray(level, float)[..., None] ** np.arange(3)
+    in_phase, quadrature = powers @ p.track_in_phase, powers @ p.track_quadrature
+    return np.hypot(in_phase, quadrature), np.arctan2(quadrature, in_phase)
+
+
 def tracked_sine(p, times, frequency, amplitude, phase, centre=0.6):
-    """A near-Nyquist sine as the slices hold it, with the gain and lag read at that frequency."""
-    angle = 2 * np.pi * frequency * np.asarray(times) + phase - p.track_lag
-    return centre + p.track_gain * amplitude * np.sin(angle)
+    """A near-Nyquist sine as the slices hold it, with the gain and lag read at that frequency
+    as functions of the level that the source has at the sampling instant."""
+    angle = 2 * np.pi * frequency * np.asarray(times) + phase
+    powers = (amplitude * np.sin(angle) / TRACK_AMPLITUDE)[..., None] ** np.arange(3)
+    return (centre + p.track_offset + amplitude * ((powers @ p.track_in_phase) * np.sin(angle)
+                                                   - (powers @ p.track_quadrature) * np.cos(angle)))
 
 
 def metastable_overdrive(p):

@@ -11,6 +11,17 @@ BOLTZMANN = 1.380649e-23
 LADDERS = 8
 TAPS = 15
 VREFN, VREFP = 0.35, 0.85
+POINT_LEVEL = 0.6                # input and tap of the one-slice operating point
+# In p1 the line and the boost capacitor's top plate float at the operating point, held only by
+# leakage. Eight lines in one deck and the kick deck found no operating point at ss_cold, a
+# 1 Gohm leak to avdd got the first through but not the second, and one slice's point without
+# it drew 3.8 A from avdd through an isolbox diode. A switch therefore holds each line at avdd
+# for the operating point and lets go 0.3 ns into the first p1, which ends near 2.4 ns.
+HOLD = ["vhold hold 0 PWL(0 1 0.3n 1 0.35n 0)", ".model line_hold sw vt=0.5 vh=0 ron=10 roff=1e12"]
+
+
+def line_hold(line):
+    return f"s{line} {line} avdd hold 0 line_hold"
 
 
 def ladder_deck(corner):
@@ -57,25 +68,44 @@ def bias_point(corner, folder):
     return spice.figures(spice.run(folder, "bias", text + "\n"), ["nbias"])["nbias"]
 
 
+def input_line(corner):
+    """The bench fixture that puts the bootstrap and the other fourteen input gates on one input."""
+    path = corner.root / "bench" / "input_line.spice"
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} not found")
+    return path
+
+
 def slice_point(corner, folder, nbias):
     """Operating point of one slice at mid-range: starting guesses for the many-slice decks."""
     text = "\n".join([
         "Lofaz model: one slice's operating point", f".include {corner.header}", f".include {corner.netlist}",
+        f".include {input_line(corner)}",
         ".option reltol=1e-3 noopiter",
         "vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}", "ibias avdd ibias 20u", "xbias ibias nbias 0 lofaz_bias",
-        "vtap tap_s 0 0.6", "rtap tap_s ref 100", "vin in_s 0 0.6", "rin in_s in 50",
+        f"vtap tap_s 0 {POINT_LEVEL}", "rtap tap_s ref 100", f"vin in_s 0 {POINT_LEVEL}", "rin in_s in 50",
         "vclk clk 0 {dvdd}",
         "xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk dvdd 0 lofaz_clkgen",
-        "xslice in ref p1 p1b p1e p1eb p2 p2b lclk nbias t avdd 0 lofaz_slice",
+        "xslice in ref p1 p1b p1e p1eb p2 p2b bst lclk nbias t avdd 0 lofaz_slice",
         "xwells in ref avdd 0 lofaz_slice_wells", "ct t 0 20f",
-        f".nodeset v(ibias)={nbias:.4f} v(nbias)={nbias:.4f} v(in)=0.6 v(ref)=0.6",
+        "xline in bst p1e avdd dvdd 0 input_line", line_hold("bst"), *HOLD,
+        f".nodeset v(ibias)={nbias:.4f} v(nbias)={nbias:.4f} v(in)={POINT_LEVEL} v(ref)={POINT_LEVEL}",
+        f".nodeset v(xline.xboot.a)={corner.vdd} v(xline.xboot.b)={POINT_LEVEL} v(xline.xboot.c)={POINT_LEVEL}"
+        f" v(xline.xo)={POINT_LEVEL}",
         ".control", "op", "print all", ".endc", ".end"])
     log = spice.run(folder, "slice_point", text + "\n")
     found = {name: float(value) for name, value in
              re.findall(r"^xslice\.(\S+) = (\S+)$", log, re.MULTILINE)}
     if "gp" not in found or "dp" not in found:
         raise spice.SimulationError("the one-slice operating point printed no slice nodes")
-    return found
+    supply = re.search(r"^vavdd#branch = (\S+)$", log, re.MULTILINE)
+    if not supply or abs(float(supply.group(1))) > 0.01:
+        raise spice.SimulationError(f"the one-slice operating point draws {supply.group(1) if supply else 'no'} A from avdd")
+    line = {name: float(value) for name, value in
+            re.findall(r"^(?:xline\.)?(bst|xboot\.\S+|xo|xco\d\.\S+) = (\S+)$", log, re.MULTILINE)}
+    if "bst" not in line or "xboot.a" not in line:
+        raise spice.SimulationError("the one-slice operating point printed no bootstrap nodes")
+    return found, line
 
 
 def slice_guesses(point, instance, level, outer=None):
@@ -85,6 +115,17 @@ def slice_guesses(point, instance, level, outer=None):
     if outer is not None:
         values["xp"] = outer
     pairs = [f"v({instance}.{name})={value:.5g}" for name, value in values.items()]
+    return [".nodeset " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+
+
+def line_guesses(line, names, level):
+    """.nodeset lines for the bootstrap's nodes; NAMES maps the one-slice point's names to the
+    deck's, and the nodes that sat at the input there take the input's LEVEL."""
+    pairs = []
+    for name, value in line.items():
+        if name in names:
+            volts = level if abs(value - POINT_LEVEL) < 0.005 else value
+            pairs.append(f"v({names[name]})={volts:.5g}")
     return [".nodeset " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
 
 
@@ -191,18 +232,19 @@ def noise(corner, folder):
 
 KICK_LEVELS = (0.45, 0.75)
 KICK_INSTANTS = (2, 4)           # clk falls whose sampling instants are read at a steady input
-TRACK_INSTANTS = range(5, 11)    # clk falls whose samples of the sine are read
+TRACK_SAMPLES = 32               # every other of the sine's 64 phases: both slopes at every level
+TRACK_INSTANTS = range(5, 5 + TRACK_SAMPLES)
 TRACK_START = 19e-9
-TRACK_AMPLITUDE = 0.24
+TRACK_AMPLITUDE = adc.TRACK_AMPLITUDE
+TRACK_CENTRE = 0.6
 TRACK_FREQUENCY = 31 / 64 * 250e6
-TRACK_SLICE = 8
-BEFORE_LCLK = 20e-12
+PERIOD = 4e-9
 
 
-def kick_deck(corner, nbias, point, guesses, outer=None):
+def kick_deck(corner, nbias, point, line, guesses, outer=None):
     slices = []
     for k in range(1, TAPS + 1):
-        slices += [f"xslice{k} vin ref{k} p1 p1b p1e p1eb p2 p2b lclk nbias t{k} avdd 0 lofaz_slice",
+        slices += [f"xslice{k} vin ref{k} p1 p1b p1e p1eb p2 p2b bst lclk nbias t{k} avdd 0 lofaz_slice",
                    f"xwells{k} vin ref{k} avdd 0 lofaz_slice_wells",
                    f"ct{k} t{k} 0 20f",
                    f"cwref{k} ref{k} 0 10f"]
@@ -210,7 +252,7 @@ def kick_deck(corner, nbias, point, guesses, outer=None):
     low, high = KICK_LEVELS
     reads = []
     for instant in KICK_INSTANTS:
-        reads += [f"meas tran p1e_at when v(p1e)=$&half fall=1 td={2e-9 + 4e-9 * instant - 0.5e-9:.4g}",
+        reads += [f"meas tran p1e_at when v(p1e)=$&half fall=1 td={2e-9 + PERIOD * instant - 0.5e-9:.4g}",
                   "meas tran top find v(vrp) at=$&p1e_at", "meas tran bottom find v(vrn) at=$&p1e_at",
                   "meas tran vin_at find v(vin) at=$&p1e_at", "meas tran source_at find v(vin_s) at=$&p1e_at",
                   'echo "instant_s = $&p1e_at"']
@@ -219,8 +261,7 @@ def kick_deck(corner, nbias, point, guesses, outer=None):
             reads += [f"meas tran tap_at find v(ref{k}) at=$&p1e_at",
                       f"let error = (tap_at - bottom - {k}*(top - bottom)/16) - (vin_at - source_at)",
                       f'echo "kick_{instant}_{k} = $&error"']
-    stop = 2e-9 + 4e-9 * TRACK_INSTANTS[-1] + 2.5e-9     # lclk comes 1.7 ns after clk at ss_cold
-    probe = f"v(xslice{TRACK_SLICE}.gp) v(xslice{TRACK_SLICE}.gn)"
+    stop = 2e-9 + PERIOD * TRACK_INSTANTS[-1] + 1e-9     # p1e falls about 0.4 ns after clk
     lines = [
         "Lofaz model: ladder and fifteen slices, kick and tracking",
         f".include {corner.header}", f".include {corner.netlist}",
@@ -232,7 +273,7 @@ def kick_deck(corner, nbias, point, guesses, outer=None):
         f"vrefn vrn_s 0 {VREFN}", "rrn vrn_s vrn 2", "crn vrn 0 50p",
         f"xladder vrp vrn {taps} 0 lofaz_ladder",
         "* two steady levels, the step in p2 of the third sample, then a near-Nyquist sine",
-        f"vin vin_m 0 PWL(0 {low} 10.6n {low} 10.7n {high} 18.6n {high} 18.7n 0.6)",
+        f"vin vin_m 0 PWL(0 {low} 10.6n {low} 10.7n {high} 18.6n {high} 18.7n {TRACK_CENTRE})",
         f"vsine vin_s vin_m SIN(0 {TRACK_AMPLITUDE} {TRACK_FREQUENCY} {TRACK_START})",
         "rin vin_s vin 50", "cwin vin 0 90f",
         "vclk clk_s 0 PULSE({dvdd} 0 2n 50p 50p 1.95n 4n)", "rclk clk_s clk 50",
@@ -240,72 +281,131 @@ def kick_deck(corner, nbias, point, guesses, outer=None):
         "* phase-line wiring, as in the top netlist",
         *[f"cw{net} {net} 0 90f" for net in ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "lclk", "nbias")],
         "celk eclk 0 80f",
+        "* the input gates' bootstrap and its line's wire, as in the top netlist",
+        "xboot vin bst p1e avdd dvdd 0 lofaz_bootstrap",
+        "cwbst bst 0 90f", line_hold("bst"), *HOLD,
         *slices,
-        "* starting guesses for the isolated p-wells, the bias diode and every slice node",
-        *[line for k in range(1, TAPS + 1) for line in slice_guesses(point, f"xslice{k}", guesses[k - 1], outer)],
+        "* starting guesses for the isolated p-wells, the bias diode, every slice node and the bootstrap",
+        *[text for k in range(1, TAPS + 1) for text in slice_guesses(point, f"xslice{k}", guesses[k - 1], outer)],
+        *line_guesses(line, {name: name for name in line if name == "bst" or name.startswith("xboot.")}, low),
         f".nodeset v(ibias)={nbias:.4f} v(nbias)={nbias:.4f} v(vin)={low}",
         "* the taps where the ladder instances found them, so a ladder far from ideal starts right",
         ".nodeset " + " ".join(f"v(ref{k})={guesses[k - 1]:.5f}" for k in range(1, TAPS + 1)),
         ".control", "set noaskquit", "set num_threads=1",
-        "save v(avdd) v(p1e) v(lclk) v(vrp) v(vrn) v(vin) v(vin_s) " + probe + " "
-        + " ".join(f"v(ref{k})" for k in range(1, TAPS + 1)),
+        "save v(avdd) v(p1e) v(vrp) v(vrn) v(vin) v(vin_s) " + " ".join(f"v(ref{k})" for k in range(1, TAPS + 1))
+        + " " + " ".join(held_nodes()),
         f"tran 50p {stop:.4g}",
         "meas tran supply find v(avdd) at=1n", "let half = supply/2",
         *reads, "rusage",
         "set wr_singlescale", "set wr_vecnames",
-        f"wrdata track.dat v(avdd) v(p1e) v(lclk) {probe}",
+        "wrdata track.dat v(avdd) v(p1e) v(vin_s) " + " ".join(held_nodes()),
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def held_nodes():
+    return [f"v(xslice{k}.{node})" for k in range(1, TAPS + 1) for node in ("xp", "xn", "gp", "gn")]
+
+
 def read_track(record, threshold):
-    """Top-plate difference of one slice before each lclk, at the sampling instants of the sine."""
+    """The source now and one period before, and every slice's plates, at each sampling instant read."""
     time = record["time"]
     instants = lin.falling_edges(time, record["v(p1e)"], threshold)
-    lclk = lin.rising_edges(time, record["v(lclk)"], threshold)
-    difference = record[f"v(xslice{TRACK_SLICE}.gp)"] - record[f"v(xslice{TRACK_SLICE}.gn)"]
-    rows = []
-    for fall in [2e-9 + 4e-9 * m for m in (*KICK_INSTANTS, *TRACK_INSTANTS)]:
+    found = []
+    for fall in [2e-9 + PERIOD * m for m in (*KICK_INSTANTS, *TRACK_INSTANTS)]:
         instant = instants[(instants > fall) & (instants < fall + 1e-9)]
-        edge = lclk[(lclk > fall) & (lclk < fall + 2.5e-9)]
-        if instant.size != 1 or edge.size != 1:
-            raise lin.RecordError(f"clk fall at {fall:.3g} s: {instant.size} sampling instants, {edge.size} lclk edges")
-        rows.append((instant[0], float(np.interp(edge[0] - BEFORE_LCLK, time, difference))))
-    return np.array(rows)
+        if instant.size != 1:
+            raise lin.RecordError(f"clk fall at {fall:.3g} s: {instant.size} sampling instants")
+        found.append(instant[0])
+    found = np.array(found)
+
+    def at(node, when=found):
+        return np.interp(when, time, record[node])
+
+    plates = {node: np.column_stack([at(f"v(xslice{k}.{node})") for k in range(1, TAPS + 1)])
+              for node in ("xp", "xn", "gp", "gn")}
+    return {"instants": found, "source": at("v(vin_s)"), "previous": at("v(vin_s)", found - PERIOD),
+            "bottom": plates["xp"] - plates["xn"], "top": plates["gp"] - plates["gn"]}
 
 
-def tracking(rows):
-    """Gain and phase lag of the sampled input at the sine's frequency, from the top plates."""
-    steady, sine = rows[:len(KICK_INSTANTS)], rows[len(KICK_INSTANTS):]
-    # the top plates move against the input, alpha per volt
-    alpha = -(steady[1, 1] - steady[0, 1]) / (KICK_LEVELS[1] - KICK_LEVELS[0])
-    if alpha <= 0:
-        raise spice.SimulationError(f"top plates move with the input (alpha {alpha:.3g})")
-    angle = 2 * np.pi * TRACK_FREQUENCY * (sine[:, 0] - TRACK_START)
-    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
-    (a, b, _), *_ = np.linalg.lstsq(basis, -sine[:, 1] / alpha, rcond=None)
-    # -difference/alpha = g sin(angle - lag) = g cos(lag) sin(angle) - g sin(lag) cos(angle)
-    gain = float(np.hypot(a, b)) / TRACK_AMPLITUDE
-    lag = float(np.arctan2(-b, a))
-    return {"alpha_steady": alpha, "track_gain": gain, "track_lag": lag}
+def tracking(samples, alpha, memory):
+    """Gain and lag of the held sine as functions of the input level, from every slice's stored charge.
+
+    At the sampling instant slice k stores (xp - xn) - (gp - gn)/alpha of input against its tap,
+    less the memory term, which the model adds on its own. Each slice's charge is read in volts
+    of source through its own line between the two steady levels, and the fifteen are averaged.
+    """
+    taps = adc.ideal_taps()
+    steady = slice(0, len(KICK_INSTANTS))
+    sine = slice(len(KICK_INSTANTS), None)
+    source, previous = samples["source"], samples["previous"]
+    if source[sine].size < 2 * 7:
+        raise spice.SimulationError(f"only {source[sine].size} samples of the sine")
+    held = samples["bottom"] - samples["top"] / alpha + memory * (previous[:, None] - taps)
+    slope = (held[1] - held[0]) / (source[1] - source[0])
+    if np.any(slope < 0.5) or np.any(slope > 1.5):
+        raise spice.SimulationError(f"stored charge against the input at the steady levels: slopes {np.round(slope, 3)}")
+    levels = source[0] + (held[sine] - held[0]) / slope
+    # A slice's error that grows with its distance from its tap moves no threshold, so the held
+    # level of each sample is read from the slices whose taps are next to it.
+    errors = levels - source[sine, None]
+    level = source[sine] + np.array([np.interp(volts, taps, row) for volts, row in zip(source[sine], errors)])
+
+    angle = 2 * np.pi * TRACK_FREQUENCY * (samples["instants"][sine] - TRACK_START)
+    part = np.sin(angle)             # the source's level in units of the amplitude
+    slope_part = np.cos(angle)
+    # held = centre + offset + A (G(part) sin - L(part) cos), with G and L quadratic in the level
+    powers = part[:, None] ** np.arange(3)
+    basis = np.column_stack([np.ones_like(angle), powers * part[:, None], -powers * slope_part[:, None]])
+    coefficients, *_ = np.linalg.lstsq(basis, level - TRACK_CENTRE, rcond=None)
+    fitted = basis @ coefficients
+    flat = basis[:, [0, 1, 4]]
+    flat_coefficients, *_ = np.linalg.lstsq(flat, level - TRACK_CENTRE, rcond=None)
+    return {"track_offset": float(coefficients[0]),
+            "track_in_phase": coefficients[1:4] / TRACK_AMPLITUDE,
+            "track_quadrature": coefficients[4:7] / TRACK_AMPLITUDE,
+            "track_fit_rms": float(np.sqrt(np.mean((level - TRACK_CENTRE - fitted)**2))),
+            "track_level_rms": float(np.sqrt(np.mean((fitted - flat @ flat_coefficients)**2))),
+            "held_slope": float(slope.mean())}
 
 
-def kick(corner, folder, nbias, point, guesses):
+def from_point(folder, deck):
+    """The deck with every node's starting guess at the operating point that `op` finds for it."""
+    control = deck.index(".control")
+    log = spice.run(folder, "kick_point", deck[:control] + ".control\nop\nprint all\n.endc\n.end\n")
+    values = [f"v({name})={float(value):.6g}" for name, value in
+              re.findall(r"^([^\s#]+) = (\S+)$", log, re.MULTILINE)]
+    if len(values) < 100:
+        raise spice.SimulationError(f"the kick deck's operating point printed {len(values)} nodes")
+    kept = [text for text in deck[:control].splitlines() if not text.startswith(".nodeset")]
+    kept = [text.replace(".option reltol=1e-3 noopiter", ".option reltol=1e-3") for text in kept]
+    guesses = [".nodeset " + " ".join(values[i:i + 8]) for i in range(0, len(values), 8)]
+    return "\n".join(kept + guesses) + "\n" + deck[control:]
+
+
+def kick(corner, folder, nbias, point, line, guesses, alpha, memory):
     """Tap error less input error at the sampling instant, and the tracking of a sine."""
-    # The operating point at ss_cold is found from some starting guesses and not from others
-    # a hair away, so the deck is tried from the ladder runs' taps, then from the ideal taps,
-    # then with every Cp's outer plate at the input as p1 has it, then with KLU and Newton first.
-    tries = [("kick", kick_deck(corner, nbias, point, guesses)),
-             ("kick_ideal", kick_deck(corner, nbias, point, adc.ideal_taps())),
-             ("kick_input", kick_deck(corner, nbias, point, guesses, outer=KICK_LEVELS[0]))]
-    tries.append(("kick_klu", tries[0][1].replace(".option reltol=1e-3 noopiter", ".option klu reltol=1e-3")))
+    # With the bootstrap the deck's own operating point at ss_cold failed in two tries of three
+    # on both mismatch samples, each failure costing 100 to 150 s, while `op`, whose transient
+    # ramp gets there, found it in every case. So `op` runs first and the transient starts from
+    # its point. Should that fail, the deck is tried from the ladder runs' taps, then from the
+    # ideal taps, then with every Cp's outer plate at the input as p1 has it, then with KLU.
+    plain = kick_deck(corner, nbias, point, line, guesses)
+    tries = []
+    try:
+        tries.append(("kick_started", from_point(folder, plain)))
+    except spice.SimulationError:
+        pass
+    tries += [("kick", plain),
+              ("kick_ideal", kick_deck(corner, nbias, point, line, adc.ideal_taps())),
+              ("kick_input", kick_deck(corner, nbias, point, line, guesses, outer=KICK_LEVELS[0])),
+              ("kick_klu", plain.replace(".option reltol=1e-3 noopiter", ".option klu reltol=1e-3"))]
     log = spice.first_that_runs(folder, tries)
     names = [f"kick_{instant}_{k}" for instant in KICK_INSTANTS for k in range(1, TAPS + 1)]
     values = spice.figures(log, names)
     errors = np.array([[values[f"kick_{instant}_{k}"] for k in range(1, TAPS + 1)] for instant in KICK_INSTANTS])
-    record = lin.read_record(folder / "track.dat", ["time", "v(avdd)", "v(p1e)", "v(lclk)",
-                                                    f"v(xslice{TRACK_SLICE}.gp)", f"v(xslice{TRACK_SLICE}.gn)"])
+    record = lin.read_record(folder / "track.dat", ["time", "v(avdd)", "v(p1e)", "v(vin_s)", *held_nodes()])
     threshold = 0.5 * float(np.median(record["v(avdd)"]))
-    found = tracking(read_track(record, threshold))
+    found = tracking(read_track(record, threshold), alpha, memory)
     found.update({"levels": np.array(KICK_LEVELS), "errors": errors, "seconds": spice.analysis_seconds(log)})
     return found

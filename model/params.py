@@ -18,11 +18,13 @@ def decision_fit(points):
 
 def measure(corner):
     nbias = blocks.bias_point(corner, corner.folder / "bias")
-    point = blocks.slice_point(corner, corner.folder / "slice_point", nbias)
-    found = slices.measure(corner, corner.folder / "slices", nbias, point)
+    point, line = blocks.slice_point(corner, corner.folder / "slice_point", nbias)
+    found = slices.measure(corner, corner.folder / "slices", nbias, point, line)
+    memory = float(np.mean(found["memory"] / found["memory_step"]))
     ladder = blocks.ladder(corner, corner.folder / "ladder")
     noise = blocks.noise(corner, corner.folder / "noise")
-    kick = blocks.kick(corner, corner.folder / "kick", nbias, point, ladder["taps"].mean(axis=0))
+    kick = blocks.kick(corner, corner.folder / "kick", nbias, point, line, ladder["taps"].mean(axis=0),
+                       noise["alpha"], memory)
 
     boltzmann_t = blocks.BOLTZMANN * noise["kelvin"]
     sampled = np.sqrt(boltzmann_t / (noise["alpha"] * noise["cp_f"]) + boltzmann_t / (noise["alpha"] * noise["cn_f"]))
@@ -39,11 +41,14 @@ def measure(corner):
         offset_mean=float(offsets.mean()),
         offset_sigma=float(offsets.std(ddof=1)),
         offsets=offsets[first],
-        memory=float(np.mean(found["memory"] / found["memory_step"])),
+        memory=memory,
         noise=float(np.hypot(sampled, comparator)),
         meta_t0=t0, meta_tau=tau, window=found["window"],
         kick_levels=kick["levels"], kick_errors=kick["errors"] - ladder["divider_error"],
-        track_gain=kick["track_gain"], track_lag=kick["track_lag"])
+        track_offset=kick["track_offset"], track_in_phase=kick["track_in_phase"],
+        track_quadrature=kick["track_quadrature"])
+    levels = np.linspace(-1, 1, 41)
+    gains, lags = adc.track_response(params, levels)
 
     figures = {
         "offset_mean_mv": 1e3 * params.offset_mean,
@@ -56,12 +61,19 @@ def measure(corner):
         "ladder_error_max_mv": 1e3 * float(np.abs(params.tap_error).max()),
         "kick_error_min_mv": 1e3 * float(params.kick_errors.min()),
         "kick_error_max_mv": 1e3 * float(params.kick_errors.max()),
-        "track_gain": kick["track_gain"],
-        "track_lag_deg": float(np.degrees(kick["track_lag"])),
+        "track_gain": float(gains[20]),
+        "track_lag_deg": float(np.degrees(lags[20])),
+        "track_gain_min": float(gains.min()),
+        "track_gain_max": float(gains.max()),
+        "track_lag_min_deg": float(np.degrees(lags.min())),
+        "track_lag_max_deg": float(np.degrees(lags.max())),
+        "track_offset_mv": 1e3 * kick["track_offset"],
+        "track_level_mv": 1e3 * kick["track_level_rms"],
+        "track_fit_mv": 1e3 * kick["track_fit_rms"],
         "cp_ff": 1e15 * noise["cp_f"],
         "cn_ff": 1e15 * noise["cn_f"],
         "alpha": noise["alpha"],
-        "alpha_steady": kick["alpha_steady"],
+        "held_slope": kick["held_slope"],
         "preamp_gain": noise["gain"],
         "rppd_noise_ratio": noise["rppd_noise_ratio"],
         "sampled_noise_uv": 1e6 * sampled,

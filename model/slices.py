@@ -10,6 +10,11 @@ from model import blocks, spice
 LSB = 0.03125
 VREFN, VREFP = 0.35, 0.85
 SEGMENT_OHM = 25.0
+# Each input is driven stiffly. The line fixture's fourteen Cp keep the last input through p2,
+# where the macro's go to their taps, and through 50 ohm that charge reached the slice late in
+# p1 at ss_cold as a memory the macro does not have. The macro's input error at the sampling
+# instant comes from the kick deck.
+INPUT_OHM = 2.0
 SLICES = 32
 GROUP = 8                        # slices a deck, on one clock generator and one bias
 PERIOD = 4e-9
@@ -76,7 +81,7 @@ def slices_of(group):
     return range(group * GROUP, (group + 1) * GROUP)
 
 
-def netlist(corner, nbias, group, point):
+def netlist(corner, nbias, group, point, line):
     """One deck of eight slices; every deck after the first draws its mismatch from its own seed."""
     g = f"g{group}"
     seed = re.search(r"seed=(\d+)", corner.header.read_text())
@@ -86,6 +91,7 @@ def netlist(corner, nbias, group, point):
         lines.append(f".option seed={int(seed.group(1)) + 7919 * group}")
     lines += [f".include {corner.header}",
               f".include {corner.netlist}",
+              f".include {blocks.input_line(corner)}",
               "* reltol=1e-3 and a 100 ps step cap halve the run. On one mismatch draw against",
               "* reltol=1e-4 and 20 ps, every offset moved by 0.25 mV (one search step) at most at tt,",
               "* and at ss_cold 29 of 32 stayed within 0.5 mV and three moved by up to 3.3 mV.",
@@ -103,10 +109,15 @@ def netlist(corner, nbias, group, point):
               "rclk clk_s clk 50",
               f"xclkgen{g} clk p1{g} p1b{g} p1e{g} p1eb{g} p2{g} p2b{g} lclk{g} eclk{g} dvdd 0 lofaz_clkgen",
               f"celk{g} eclk{g} 0 80f",
-              "* the seven other slices of a macro on the phase lines, half of slice_offset's fourteen",
-              f"cp1{g} p1{g} 0 380f", f"cp1b{g} p1b{g} 0 465f", f"cp1e{g} p1e{g} 0 125f",
+              "* the seven other slices of a macro on the phase lines, half of slice_offset's fourteen,",
+              "* less the input gate's nmos (about 15 fF a slice), which the bootstrap drives",
+              f"cp1{g} p1{g} 0 275f", f"cp1b{g} p1b{g} 0 465f", f"cp1e{g} p1e{g} 0 125f",
               f"cp1eb{g} p1eb{g} 0 180f", f"cp2{g} p2{g} 0 380f", f"cp2b{g} p2b{g} 0 465f",
               f"clclk{g} lclk{g} 0 85f",
+              "* The macro's generator drives one bootstrap. Here each slice has its own, so the first",
+              "* takes p1e from the generator and the other seven a copy of it.",
+              f"ep1e{g} p1ec{g} 0 p1e{g} 0 1",
+              *blocks.HOLD,
               "",
               "* SLICES"]
     guesses = [f"v(ibias{g})={nbias:.4f}", f"v(nbias{g})={nbias:.4f}"]
@@ -116,17 +127,21 @@ def netlist(corner, nbias, group, point):
         lines += [f"vtap{k} tap{k}_s 0 {level}",
                   f"rtap{k} tap{k}_s ref{k} {thevenin_ohm(tap):.4g}",
                   f"vin{k} in{k}_s 0 dc {level}",
-                  f"rin{k} in{k}_s in{k} 50",
-                  f"xslice{k} in{k} ref{k} p1{g} p1b{g} p1e{g} p1eb{g} p2{g} p2b{g} lclk{g} nbias{g} t{k} avdd 0 lofaz_slice",
+                  f"rin{k} in{k}_s in{k} {INPUT_OHM}",
+                  f"xslice{k} in{k} ref{k} p1{g} p1b{g} p1e{g} p1eb{g} p2{g} p2b{g} bst{k} lclk{g} nbias{g} t{k} avdd 0 lofaz_slice",
                   f"xwells{k} in{k} ref{k} avdd 0 lofaz_slice_wells",
+                  f"xline{k} in{k} bst{k} {'p1e' if k == slices_of(group)[0] else 'p1ec'}{g} avdd dvdd 0 input_line",
+                  blocks.line_hold(f"bst{k}"),
                   f"ct{k} t{k} 0 20f"]
         guesses += [f"v(in{k})={level}", f"v(ref{k})={level}"]
     # 32 and 16 slices in one deck found no operating point at ss_cold; eight do, with guesses
     # on every slice node taken from one slice's own operating point
-    lines += ["", "* starting guesses for the isolated p-wells, the bias diode and every slice node"]
+    lines += ["", "* starting guesses for the isolated p-wells, the bias diode, every slice node and its bootstrap"]
     lines += [".nodeset " + " ".join(guesses[i:i + 8]) for i in range(0, len(guesses), 8)]
     for k in slices_of(group):
         lines += blocks.slice_guesses(point, f"xslice{k}", tap_volts(tap_of(k)))
+        names = {name: (f"bst{k}" if name == "bst" else f"xline{k}.{name}") for name in line}
+        lines += blocks.line_guesses(line, names, tap_volts(tap_of(k)))
     return lines
 
 
@@ -256,11 +271,11 @@ def analyse(record, group, inputs):
     return gains, memory, decision
 
 
-def measure(corner, folder, nbias, point):
+def measure(corner, folder, nbias, point, line):
     """The four decks of eight, one after the other, read as one set of 32 slices."""
     runs = []
     for group in range(SLICES // GROUP):
-        text = "\n".join(netlist(corner, nbias, group, point) + [""] + control(group)) + "\n"
+        text = "\n".join(netlist(corner, nbias, group, point, line) + [""] + control(group)) + "\n"
         place = folder / f"group{group}"
         # Two more tries, first with the sparse solver and gmin stepping, then with the
         # configuration's reltol as well. Each of these got an isolbox deck through where the

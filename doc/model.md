@@ -16,14 +16,15 @@ Slice k (tap k, k = 1 to 15) decides high on sample n when
 |---|---|---|
 | T_k | ideal tap, 0.35 V + k LSB, LSB = 31.25 mV | |
 | e_k | static ladder error; in trials also each segment's own error, 1 + s_R w | eight ladder instances, operating point |
-| k_k(x) | tap error less input error at the sampling instant, from the kick of the fifteen slices; straight through two input levels | ladder, fifteen slices, 50 ohm source |
+| k_k(x) | tap error less input error at the sampling instant, from the kick of the fifteen slices; straight through two input levels | ladder, fifteen slices and their bootstrap, 50 ohm source |
 | o_k | slice offset; in trials drawn from the mean and sigma of 32 slices | 32 slices in four decks of eight, offset search |
 | m | memory: threshold shift per volt of (previous input - tap) | the same 32 slices, after a far-end sample |
 | sigma_n | kT/C of Cp and Cn referred through alpha, and the preamp's noise, in quadrature | preamp `.noise`, Cp, Cn, alpha |
 | w | unit normal, seeded | |
 
-x[n] is the source's sine as the slices hold it: its gain and phase lag at the sampling
-instant are read from one slice's top plates while the fifteen slices track a 121 MHz sine.
+x[n] is the source's sine as the slices hold it. Its gain and phase lag at the sampling
+instant are functions of the level that the source has then, read from the charge that all
+fifteen slices store while they sample a 121 MHz sine (Held sine, below).
 
 A decision whose overdrive is smaller than V_m = exp((t0 - T_w)/tau) has not been made
 when the latch window T_w closes, and the slice keeps its previous output (the SR latch).
@@ -42,7 +43,7 @@ printed. The agreement bench converts its sine once, with the first set.
 
 Each deck holds eight slices on one clock generator and one bias block, with the phase lines
 loaded by seven more slices' gates. Slice k sits on tap (k mod 15) + 1 through that tap's
-Thevenin resistance, with its own input through 50 ohm.
+Thevenin resistance, with its own input through 2 ohm and its own input line (below).
 The control block stops the transient once a cycle and moves every input with `alter`, so
 each slice keeps one mismatch draw throughout:
 
@@ -55,6 +56,96 @@ each slice keeps one mismatch draw throughout:
   that line: the memory;
 - a run-in of 30 mV the other way, then an overdrive of 1 to 24 mV (a different one for
   every slice), whose decision is timed from lclk to the output crossing half the supply.
+
+### The input gates' line
+
+The input gate's nmos takes its gate from the bootstrapped line. Each slice of these decks
+has its own input, so each gets its own line from the bench fixture `input_line`: the
+bootstrap, the line's 90 fF of wire, and the other fourteen input gates' nmos on their Cp. The
+macro's generator drives one bootstrap, so the first slice's bootstrap takes p1e from the
+generator and the other seven take a copy of it that loads nothing. The fixed capacitor on p1
+that stands for seven more slices went from 380 to 275 fF, about 15 fF a slice for the input
+gate's nmos, which left p1.
+
+Each input comes through 2 ohm rather than 50 ohm. The fixture's fourteen Cp keep the last
+input through p2, where the macro's go to their taps, and at ss_cold the line rises late
+enough in p1 that this charge reaches the slice's input shortly before the sampling instant.
+Through 50 ohm it made a memory that the macro does not have. Slices 0 to 7 at ss_cold
+(mismatch sample 1, schematic slice, runs made for this note) read:
+
+| Input of each slice | Memory |
+|---|---|
+| 50 ohm, fixture as it is | -6.4 to -8.0 % |
+| 50 ohm, the fourteen plates returned to 0.6 V in p2 (a copy of the fixture, for this run) | -0.9 to -2.6 % |
+| 2 ohm, fixture as it is | -0.9 to -2.5 % |
+| 50 ohm, no bootstrap (the nmos on p1, as before) | -0.2 to -3.0 % |
+
+At tt the same eight slices through 50 ohm read -0.05 to +0.02 %. The macro's input, with its
+source, wire and fifteen slices, is the kick deck's, and so is the input's error at the
+sampling instant that k_k(x) carries.
+
+In p1 the line floats at the operating point, so a switch holds every line at avdd for the
+operating point and lets go 0.3 ns into the run, and the kick deck starts its transient from
+the point that `op` finds for it (Operating point of the model's slice run, section The
+input gates' bootstrap).
+
+## Held sine
+
+The kick deck's last 32 cycles sample a 121 MHz sine (31/64 of the clock) of 0.24 V around
+0.6 V, every other one of its 64 phases, so that both slopes are seen at every level. At each
+sampling instant the deck reads every slice's plates. Slice k stores
+
+    (xp - xn) - (gp - gn)/alpha + m (x[n-1] - T_k)
+
+of input against its tap, with alpha from the noise run; the last term takes off the memory,
+which the model adds on its own. Each slice's charge is turned into volts of source through
+its own line between the two steady levels, which leaves out the steady error that k_k(x)
+carries. An error that grows with a slice's distance from its tap moves no threshold, so the
+held level of each sample is read between the two slices whose taps lie on either side of it.
+The held level is then fitted as
+
+    x = 0.6 + c + A (G(u) sin(theta) - L(u) cos(theta)),   u = sin(theta)
+
+with G and L quadratic in u, A = 0.24 V and theta the source's phase at the sampling instant.
+The gain at level u is hypot(G, L) and the lag atan2(L, G). Where the transistors show no
+dependence on the level, the fit returns flat G and L, and the model's sine has one gain and
+one lag as before.
+
+One slice's top plates 20 ps before lclk, which gave the gain and lag before, are bent far
+from the slice's tap, where they swing by up to 0.2 V across the preamp's input capacitance.
+On a 32-sample record at tt (schematic, sample 1) their second harmonic was 10.5 mV on slice 1
+and 0.6 mV on slice 8, while every slice's stored charge showed 0.11 to 0.17 mV. That bend
+reaches no decision, which is made at the tap.
+
+From the `model` runs (extracted slice, two mismatch samples at each corner):
+
+| Held sine | tt | ss_cold |
+|---|---|---|
+| Gain at 0.6 V | 0.955 | 0.939, 0.944 |
+| Gain from 0.36 to 0.84 V | 0.946 to 0.955 | 0.879 to 1.055 |
+| Lag at 0.6 V | 21.4, 21.5 degrees | 21.9, 22.5 degrees |
+| Lag from 0.36 to 0.84 V | 19.3 to 21.5 degrees | 14.4 to 23.8 degrees |
+| Part that depends on the level, rms over the sine | 1.5 mV | 9.0, 10.1 mV |
+| Fit residual, rms | 0.54, 0.57 mV | 0.77 mV |
+| Offset c | 0.9 mV | 3.3, 3.4 mV |
+
+At tt the held sine keeps one gain and lag to within 1.5 mV rms (0.05 LSB). At ss_cold it
+does not, and the model carries G(u) and L(u) at every corner. In the kick deck at ss_cold
+(schematic, sample 1) the line comes up late in p1. The boost capacitor's bottom plate dips to
+-0.46 V as p1 starts, the line reaches vin plus 0.70 to 0.78 V only by the sampling instant,
+and the bottom plate is still 13 mV (input 0.4 V) to 51 mV (0.8 V) below vin then. The slices'
+bottom plates follow vin closely (gain 0.955, lag 8.6 degrees, second harmonic 3.4 mV,
+against 0.96, 7.4 degrees and 3.2 mV for vin itself), so the dependence sits in the top plates
+at the sampling instant, in the loop's restoration of the charge that p2 moved.
+
+## Memory
+
+The memory term still comes from the far-end sample of the 32 slices, now each on its own
+line. It reads -3.6 % at ss_cold (-3.66 and -3.57 %, spread 3.2 % over the slices) and
++0.25 % at tt (`model` runs, extracted slice), against -3.2 % at ss_cold before the
+bootstrap. In the schematic runs of the table above, through 2 ohm, tap 1 read -2.5 % and
+tap 8 -0.9 %, where without the bootstrap they read -0.2 % and -1.5 % and tap 6 -3.0 %: the
+middle of the range gained and its low end lost.
 
 ## Estimates
 
@@ -72,7 +163,9 @@ each slice keeps one mismatch draw throughout:
   back.
 - The kick is read at two steady inputs (0.45 V and 0.75 V) and taken as a straight line in
   the input between them and beyond.
-- The held sine's gain and lag are read at 121 MHz and used unchanged for the model's own
-  near-Nyquist sine at 125 MHz.
+- The held sine's gain and lag are read at 121 MHz and 0.24 V and used unchanged for the
+  model's own near-Nyquist sine at 125 MHz. The level is counted in amplitudes of the block
+  run's sine, so another amplitude would stretch G(u) and L(u).
+- The memory taken off the held charge is the 32 slices' mean, not each slice's own.
 - Static DNL and INL come from the 15 thresholds with the input at each tap: noise,
   memory and metastability move no threshold's mean on a slow ramp.

@@ -66,3 +66,31 @@ kick deck of ss_cold sample 1 missed its operating point in all three tries (lad
 ideal taps, KLU), so `model_yield` gave no value there. The same deck with every xp guessed
 at the input's level found it. That guess is now a third try, after the two that keep the
 tap's level and before KLU, so neither case above loses the try that worked for it.
+
+## The input gates' bootstrap
+
+With the bootstrap, each slice deck holds eight input lines (one bootstrap with the other
+fourteen input gates on it, for each input), and the kick deck holds the macro's one. In p1,
+where the decks start so that the feedback switches are closed, the line and the boost
+capacitor's top plate float at the operating point, held only by leakage. At ss_cold (mismatch
+sample 1, extracted slice) one slice deck found no operating point in any of its three tries,
+and the one-slice point found a solution that drew 3.8 A from avdd, with the boost
+capacitor's bottom plate at -0.48 V and an isolbox diode's current at -8e55 A, although the
+same diode draws pA at that bias in a sweep. A 1 Gohm leak from each line to avdd got the slice
+decks through and gave the one-slice point a plain solution (line at avdd, bottom plate at the
+input), but the kick deck still failed, in both samples, from the ladder runs' taps and from
+the ideal taps.
+
+Each line is now held at avdd by a switch (10 ohm on, 1e12 ohm off) for the operating point,
+and let go 0.3 ns into the run, well before the first sampling instant near 2.4 ns. The node
+guesses put the boost capacitor's top plate at the supply and its bottom plate at the input.
+With that, all eight slice decks of both ss_cold samples and both tt samples found their
+operating point on the first try.
+
+The kick deck's own operating point at ss_cold was still found or missed a hair away: a copy
+with a second source for the hold in place of avdd found it, the deck itself did not, and
+neither did a copy with the line's guesses 10 mV lower. `op` found it in every case, through
+its transient ramp after gmin and source stepping failed (84 s at ss_cold sample 1, under
+load). The kick deck therefore runs `op` first and starts its transient with every node's
+guess at that point, without `noopiter`; the transient then needs no stepping. The earlier
+tries stay behind it in case `op` fails.
