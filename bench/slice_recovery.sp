@@ -56,6 +56,7 @@ xclkgen clk p1 p1b p1e p1eb p2 p2b lclk eclk p1r_n dvdd 0 lofaz_clkgen
 * input gate's 8 um nmos sits on the bootstrapped line
 cp1 p1 0 360f
 cp1b p1b 0 600f
+cp1e p1e 0 180f
 cp1eb p1eb 0 250f
 cp2 p2 0 480f
 cp2b p2b 0 600f
@@ -64,35 +65,37 @@ celk eclk 0 60f
 
 * SLICES
 * Each input has its own bootstrap, which drives the slice's input gate and the other
-* fourteen on that line, as in the macro. The seven bootstraps stand for the macro's one and
-* load p1e with about 0.3 pF, so p1e has no capacitor for the other slices and still carries
-* about 90 fF more than in the macro. Through a buffer they let the line rise 0.1 ns late at
-* ss_cold instead.
+* fourteen on that line, as in the macro. The macro's generator drives one bootstrap, so the
+* first takes p1e and the p1e request from the generator and the other six take copies of
+* them that load nothing. With all seven on the generator, p1r_n fell in 1.2 ns instead of
+* about 0.2 ns at ss_cold and held the lines down through the first half of p1.
 xline1 in1 bst1 p1e p1r_n avdd dvdd 0 input_line
+ep1e p1ec 0 p1e 0 1
+ep1r p1rc 0 p1r_n 0 1
 xslice1 in1 taplow p1 p1b p1e p1eb p2 p2b bst1 lclk nbias t1 avdd 0 lofaz_slice
 xwells1 in1 taplow avdd 0 lofaz_slice_wells
 ct1 t1 0 20f
-xline2 in2 bst2 p1e p1r_n avdd dvdd 0 input_line
+xline2 in2 bst2 p1ec p1rc avdd dvdd 0 input_line
 xslice2 in2 taplow p1 p1b p1e p1eb p2 p2b bst2 lclk nbias t2 avdd 0 lofaz_slice
 xwells2 in2 taplow avdd 0 lofaz_slice_wells
 ct2 t2 0 20f
-xline3 in3 bst3 p1e p1r_n avdd dvdd 0 input_line
+xline3 in3 bst3 p1ec p1rc avdd dvdd 0 input_line
 xslice3 in3 tapmid p1 p1b p1e p1eb p2 p2b bst3 lclk nbias t3 avdd 0 lofaz_slice
 xwells3 in3 tapmid avdd 0 lofaz_slice_wells
 ct3 t3 0 20f
-xline4 in4 bst4 p1e p1r_n avdd dvdd 0 input_line
+xline4 in4 bst4 p1ec p1rc avdd dvdd 0 input_line
 xslice4 in4 tapmid p1 p1b p1e p1eb p2 p2b bst4 lclk nbias t4 avdd 0 lofaz_slice
 xwells4 in4 tapmid avdd 0 lofaz_slice_wells
 ct4 t4 0 20f
-xline5 in5 bst5 p1e p1r_n avdd dvdd 0 input_line
+xline5 in5 bst5 p1ec p1rc avdd dvdd 0 input_line
 xslice5 in5 tapmid p1 p1b p1e p1eb p2 p2b bst5 lclk nbias t5 avdd 0 lofaz_slice
 xwells5 in5 tapmid avdd 0 lofaz_slice_wells
 ct5 t5 0 20f
-xline6 in6 bst6 p1e p1r_n avdd dvdd 0 input_line
+xline6 in6 bst6 p1ec p1rc avdd dvdd 0 input_line
 xslice6 in6 taphigh p1 p1b p1e p1eb p2 p2b bst6 lclk nbias t6 avdd 0 lofaz_slice
 xwells6 in6 taphigh avdd 0 lofaz_slice_wells
 ct6 t6 0 20f
-xline7 in7 bst7 p1e p1r_n avdd dvdd 0 input_line
+xline7 in7 bst7 p1ec p1rc avdd dvdd 0 input_line
 xslice7 in7 taphigh p1 p1b p1e p1eb p2 p2b bst7 lclk nbias t7 avdd 0 lofaz_slice
 xwells7 in7 taphigh avdd 0 lofaz_slice_wells
 ct7 t7 0 20f

@@ -204,3 +204,118 @@ largest part, and the asymmetry between the bootstrapped input gate and Cn's pla
 would be the next thing to measure. The fixture should also put the fourteen other bottom
 plates on a tap level in p2, as the macro does, before any figure of this bench is
 compared with the row. The row stays in `signoff/pending`.
+
+## Attempt 7: the bottom plate's reset and the line's pull-down sequenced on p1e
+
+Predicted from the ideal-line copy of attempt 6: with the line up within about 0.1 ns of p1,
+the worst shift at ss_cold would come near that copy's 1.71 mV.
+
+The block changed in commits 1600261 to a536f29: the bottom plate is held at vss until the
+line takes its first charge and then let go as p1e rises (a nor of p1e and its buffered
+copy), the pull-down's middle node is lifted from avdd as p1 starts, the pull-down follows
+p1e through an inverter, the switch to vin is 32 um, and the bench fixture keeps only the
+fourteen other input gates' nmos on the line, with their far side open (the fourteen Cp kept
+the previous input, `doc/failures/bootstrap_fixture_kick.md`). The seven bootstraps of the
+bench sat on p1e itself, with its capacitor for the other slices removed. `signoff sim
+signoff/lofaz.toml slice_recovery --corner C` on a536f29, extracted slice:
+
+| Worst shift | ss_cold | ss_hot | tt |
+|---|---|---|---|
+| Predicted | about 1.7 mV | | |
+| Measured | 16.36 mV (ref1 from 0.85 V; top plates -16.9 mV) | 12.7 mV (ref1) | 0.49 mV |
+
+The ref8 shifts fell to +-3.17 mV at ss_cold, with an xp part of 0.3 mV, so the middle of the
+range got what the review expected. The low end did not: the line still reached vin plus
+0.5 V 0.44 to 0.71 ns after p1e rose at ss_cold.
+
+## Attempt 8: the line starts from the p1e request
+
+Predicted: no figure was written down before this run. The change moves the line's start by
+the request's lead over p1e, 58 ps at ff_cold to 132 ps at ss_cold (`clkgen_timing`).
+
+The clock generator exports the complement of its p1e request, p1r_n, and the line's
+pull-down becomes a stack of three, the lowest on p1r_n, so the pull-down lets go before p1e
+rises (fe9d1b5). `signoff sim ... slice_recovery` on fe9d1b5, extracted slice, with the
+bench's seven bootstraps still on the generator's p1e and p1r_n:
+
+| Worst shift | ss_cold | ss_hot |
+|---|---|---|
+| Measured | 15.87 mV (ref1 from 0.85 V; xp -1.53, tap side 0.59, top plates -16.40 mV) | 11.96 mV (ref1; top plates -12.57 mV) |
+
+The last transient of the ss_cold run, rerun by hand with the lines saved, showed p1r_n
+falling over 1.2 ns: it carried seven bootstraps' pull-downs where the macro's generator
+drives one (`doc/failures/bootstrap_fixture_kick.md`, second part). The fixture was mended:
+the first bootstrap takes p1e and p1r_n from the generator and the other six copies of them
+through ideal sources, and p1e carries 180 fF for the other eight slices again. In the same
+hand-run transient the line then reached vin plus 0.5 V 0.42 ns after p1e rose, against 0.62 ns, and the
+stepped ref1 slice's top-plate difference against its still slice at the sampling instant
+was -4.6 mV, which through alpha of 0.585 and an xp part of about -1.5 mV predicted about
+-9 mV for the ref1 shift. `signoff sim ... slice_recovery --corner C` with the mended fixture,
+extracted slice, design of fe9d1b5:
+
+| ss_cold | Shift | xp lagging vin | Tap side | Top plates | Sum of parts |
+|---|---|---|---|---|---|
+| ref1 from 0.85 V | -7.57 mV | -0.85 mV | 0.98 mV | -8.18 mV | -8.06 mV |
+| ref8 from 0.35 V | 2.44 mV | 0.49 mV | -1.89 mV | 3.66 mV | 2.26 mV |
+| ref8 from 0.85 V | -2.44 mV | -0.43 mV | 1.67 mV | -3.56 mV | -2.32 mV |
+| ref15 from 0.35 V | -0.24 mV | 0.43 mV | -0.84 mV | 0.18 mV | -0.23 mV |
+
+| ss_hot | Shift | xp lagging vin | Tap side | Top plates | Sum of parts |
+|---|---|---|---|---|---|
+| ref1 from 0.85 V | -6.35 mV | -0.81 mV | 0.85 mV | -6.77 mV | -6.73 mV |
+| ref8 from 0.35 V | 0.73 mV | 0.39 mV | -1.30 mV | 1.74 mV | 0.83 mV |
+| ref8 from 0.85 V | -1.22 mV | -0.34 mV | 1.14 mV | -2.10 mV | -1.30 mV |
+| ref15 from 0.35 V | 0.49 mV | 0.45 mV | -0.85 mV | 0.97 mV | 0.58 mV |
+
+alpha read 0.590 at ss_cold and 0.625 at ss_hot. Predicted -9 mV for ref1 at ss_cold,
+measured -7.57 mV.
+
+In the hand-run transient the low input's bottom plate xp floats up from 0.39 to 0.53 V in
+the first 0.45 ns of p1, while the loop restores the top plate and the input gate is still
+off; when the line opens the gate, xp is pulled back to vin and drags the top-plate
+difference to about -60 mV, which decays with about 0.27 ns to the sampling instant. The
+old nmos on p1 had 0.7 V of drive on a 0.38 V input from the start of p1; the line gets
+there only once the boost capacitor's bottom plate has been lifted to vin through the
+switch whose gate is the line itself.
+
+## Attempt 9: faster top-plate switch, its gate pull-down, the bottom plate held
+
+Predicted: the line's first charge crosses the top-plate pmos (16 um), whose gate c is pulled
+from avdd to the bottom plate by a 4 um nmos; at ss_cold c took about 0.15 ns to fall and the
+pmos then held 0.3 to 0.4 V across it while it charged the line's 0.45 pF. A 12 um gate
+pull-down, a 24 or 32 um top-plate pmos, a 48 um switch to vin and a reset that holds the
+bottom plate one buffer into p1 were each expected to bring the line to vin plus 0.5 V
+50 to 100 ps earlier and the ref1 top-plate difference at the sampling instant from -4.6 mV
+to about -3 mV.
+
+Measured in the same hand-run transient at ss_cold (copies of the extracted deck kept out of
+the project; ref1 stepped from 0.85 V, line at vin plus 0.5 V and the stepped less the still
+slice's top-plate difference at p1e's fall):
+
+| Change against fe9d1b5 with the mended fixture | Line at vin + 0.5 V, after p1e rises | Top-plate difference |
+|---|---|---|
+| none | 0.42 ns | -4.6 mV |
+| gate pull-down 12 um | 0.45 ns | -6.2 mV |
+| gate pull-down 12 um, top-plate pmos 24 um | 0.50 ns | -9.2 mV |
+| top-plate pmos 32 um | 0.49 ns | -8.4 mV |
+| gate pull-down 12 um, reset held one buffer into p1 | 0.45 ns | -6.4 mV |
+| the same and top-plate pmos 32 um | 0.58 ns | -16.3 mV |
+| the same and switch to vin 48 um | 0.60 ns | -19.1 mV |
+
+Every change made the line slower or left it as it was: the wider devices add their gate
+and junction capacitance to c and to the line, and the line's first charge, with the bottom
+plate floating or held, is set by the top-plate pmos and the line's 0.45 pF together. None
+was kept; the block stays as in fe9d1b5.
+
+## Where the bootstrap leaves the row
+
+With the mended fixture the row reads 7.57 mV at ss_cold and 6.35 mV at ss_hot (ref1, the
+low end of the range) against 3.1 mV, down from 13.2 and 4.15 mV before the bootstrap. The
+middle of the range, which set the row before, now reads 2.44 and 1.22 mV. What is left is
+the start of the line in p1 at low inputs: the input gate opens 0.4 to 0.5 ns into p1 at
+ss_cold, and the top plates carry the return of the bottom plate that floated meanwhile.
+Three attempts with the bootstrap (7, 8 and 9) are recorded, so the row stays in
+`signoff/pending` as unmet with its best figure. The next lever would be a line that starts
+at the supply as p1 rises (a clocked pull-up from avdd, with its well on the line so that it
+stays off once the line is boosted past the supply), which needs its own oxide check at
+ff_cold.
