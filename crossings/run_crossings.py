@@ -102,7 +102,7 @@ def report(corners, results, started, finished):
         "",
         "# Block benches at the crossings of the specification's ranges",
         "",
-        f"We ran each block's shortest bench once at every corner below with `signoff sim {CONFIG} "
+        f"Each block's shortest bench ran once at every corner below with `signoff sim {CONFIG} "
         "BENCH --corner CORNER`, with the drawn slice extracted (capacitance only) and the other "
         "blocks on the schematic with estimated wire loads, from commit "
         f"{commit}{' with uncommitted changes' if dirty else ''}. The run started at "
