@@ -42,7 +42,7 @@ non-overlap came within 3.5 ps of its row. Rejected.
 
 ## Trim 2: p1e predriver inv_4 to inv_2
 
-Slowing `xp1ea` moves p1e's fall later and leaves p1, p1b and p2 alone. We predicted -12 ps
+Slowing `xp1ea` moves p1e's fall later and leaves p1, p1b and p2 alone. The prediction was -12 ps
 at ss_cold and -5 ps at ff_cold from the predriver's fanout going from 2 to 4.
 
 | Figure | Predicted | Measured |
@@ -76,7 +76,7 @@ fell 45.7 ps later at ss_cold and 18.8 ps later at ff_cold. Rejected.
 Trim 2 leaves the lead low in its row. The load on the p1 request is the finest lever, so
 an inv_2 is added beside the inv_4 that makes p1_on_n. The prediction scales the 10.6 ps that
 5.6 fF on p1_on gave at ss_cold when `xp1onn` went from inv_4 to inv_2 (p1b failure note).
-We ran a second variant with a single inv_8 (11.2 fF) beside it.
+A second variant ran, with a single inv_8 (11.2 fF) beside it.
 
 | Figure | Predicted, inv_4 and inv_2 | Measured | Predicted, inv_8 | Measured |
 |---|---|---|---|---|

@@ -29,7 +29,7 @@ and the step is set by the truncation error around the clock edges, not by the 2
 
 ## Probes that moved the figure or saved nothing
 
-We ran copies of the deck for sample 1 at ss_cold with one change each and printed every
+Copies of the deck for sample 1 at ss_cold ran with one change each and printed every
 decision of the search.
 
 | Change | Offset | A alpha | CPU |
@@ -95,7 +95,7 @@ the slice (a few seconds).
 | ff_cold | 2 | 1.625 mV (attempt 2 only) | 0 | 2.07907 | 10 | |
 
 Every figure is unchanged. The run is 31 % shorter at ss_cold and 18 % at ss_hot, where the
-prediction was 26 %. ff_cold carries no offset row, and we ran it only to show that the
+prediction was 26 %. ff_cold carries no offset row, and it ran only to show that the
 operating points and the bracket hold there.
 
 The same earlier clock edge saved nothing measurable in `ladder_kick` (CPU time of the short

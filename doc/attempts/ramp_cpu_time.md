@@ -7,12 +7,12 @@ every block on transistors, and the encoder as its synthesised cell netlist (126
 and its wells joined the ramp. Every figure is ngspice's own analysis time for the run at
 tt and 250 MS/s, on the schematic, with other runs sharing the machine's 8 cores. The same
 deck read 184.5 s and 209.9 s in two probes with the same timepoints and iterations, so
-the time of one run is good to about 15 %, and we give the solver's counts beside it
-where we have them.
+the time of one run is good to about 15 %, and the solver's counts stand beside it
+where they were printed.
 
 ## Where the time goes
 
-We probed a copy of the deck cut to 20 clock periods (81 ns) at tt. Each change below was
+A copy of the deck was probed, cut to 20 clock periods (81 ns) at tt. Each change below was
 added to the deck's own options line (`reltol=1e-3 klu`, with `method=gear` from the
 configuration).
 
@@ -28,7 +28,7 @@ configuration).
 | method=trap | stopped at 80 ns, timestep too small at vrp | | |
 | encoder left out | 3510 (815) | 13504 | 74.3 s |
 
-What we learned:
+What the probes showed:
 - The step is set by the truncation error of the analog blocks, not by the 100 ps limit. A
   period takes about 130 accepted timepoints, spread over the whole period, because some
   preamp or tap is always settling.
@@ -84,7 +84,7 @@ the ramp's resolution of one count (0.13 LSB). The run came out faster than pred
 which the spread of about 15 % between runs explains only in part, and it still takes
 15.3 minutes.
 
-We did not put it in the bench. trtol=20 stopped at vrp at tt, and trtol=12 has been run
+It was not put in the bench. trtol=20 stopped at vrp at tt, and trtol=12 has been run
 at tt only, so it must first run at every corner of the ramp before it can go in.
 
 ## Attempt 4: trtol=12 at two more corners
@@ -116,8 +116,8 @@ The row `ramp_cpu_time` stays in `signoff/pending` with the best figure.
 
 The extracted slice holds 121 MOS, one for each finger, against 18 device lines with
 fingers on the schematic, so every run now evaluates about 3150 MOS and the encoder is about
-40 % of them. In a one-slice deck (`slice_offset`, one 13 ns transient at ss_cold) we compared
-the default solver with KLU, two copies of each running side by side: 4.7 and 4.8 s without
+40 % of them. In a one-slice deck (`slice_offset`, one 13 ns transient at ss_cold) the default solver was compared
+with KLU, two copies of each running side by side: 4.7 and 4.8 s without
 KLU, 5.4 and 6.6 s with it. An eight-slice deck of the model read 90.5 s without KLU and
 79.7 s with it, with the same timepoints and iterations. Device evaluation takes over 90 % of
 the time, so the solver is not the lever either.
@@ -161,7 +161,7 @@ LSB, 16 codes and no falling step. vin at the sampling instants moved by at most
 from the small change of load on eclk and the thermometer lines. The time came to 59 % of
 the transistor encoder's, as predicted, with 4 % more timepoints. Matrix load still takes 92 % of the time (1021.6 of 1110.1 s).
 
-The absolute times are about half again what we predicted, because the machine was busy,
+The absolute times are about half again the prediction, because the machine was busy,
 so every run still takes 70 to 92 % more than 10 minutes:
 
 | Run (co-simulated, deck of d1ae06f) | Timepoints | Rejected | Analysis time | Figures |
@@ -212,7 +212,7 @@ limit is not what sets the step (1 ns in place of 100 ps changed the timepoints 
 the saved vectors are already the 35 that the reader needs, and the 4 periods of settling
 ahead of the 128 samples and the 2.5 after them are about 5 % of the run. On a quiet
 machine, where the transistor encoder took 1076 to 1250 s, the co-simulated ramp should take
-about 640 to 740 s, which we have not measured.
+about 640 to 740 s, which has not been measured.
 
 ## Attempt 7: the fingers of each extracted MOS joined into one device
 

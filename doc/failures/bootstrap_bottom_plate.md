@@ -1,6 +1,6 @@
 # The boost capacitor's bottom plate at the edges of p1
 
-## What we saw
+## What the runs showed
 
 - With the bottom plate left floating when p1e rose, the line's first charge came out of the
   top plate and dragged both plates down. The bottom plate fell to -0.48 V at ss_cold and the

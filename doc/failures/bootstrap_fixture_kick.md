@@ -1,6 +1,6 @@
 # The bench fixture for the other input gates kicked vin
 
-## What we saw
+## What the runs showed
 
 The first fixture for the fourteen other input gates put their summed Cp (2.1 pF) behind one
 wide nmos. The node kept the previous sample's level through p2, so each new p1 shared it
@@ -21,7 +21,7 @@ own kick at the start of p1 is left to the benches that hold all fifteen slices 
 
 # Seven bootstraps on one clock generator slowed the line's start
 
-## What we saw
+## What the runs showed
 
 `slice_recovery` holds seven inputs, each with its own bootstrap, and all seven took p1e and
 the p1e request's complement p1r_n from the bench's one generator. At ss_cold p1r_n, which

@@ -1,6 +1,6 @@
 # The bootstrapped line fell too close to p2
 
-## What we saw
+## What the runs showed
 
 The first cut pulled the line down when p1 fell, through one inverter on p1. With the
 generator on its real load the line crossed 0.6 V only 41 ps before p2 rose through the same

@@ -1,6 +1,6 @@
 # The line's pull-down pulled its middle node below ground
 
-## What we saw
+## What the runs showed
 
 When p1e rose, the lower device of the stacked pull-down turned off and released its channel
 charge into the middle node. The node and the line went 50 mV below vss for about 50 ps, and

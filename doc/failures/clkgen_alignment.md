@@ -1,6 +1,6 @@
 # Clock-split alignment pair stopped the cold operating point
 
-## What we saw
+## What the runs showed
 
 A cross-coupled inverter pair between the two halves of the clock split (clk_n and clk_p)
 brought the complement skew down to 27 ps at tt, but the operating point at ss_cold no

@@ -1,6 +1,6 @@
 # The p1e lead missed its row once the generator saw its own wires
 
-## What we saw
+## What the runs showed
 
 The clock generator's sixteen internal nets carried no estimated wire load, and its bench
 loaded the phase lines with fixed capacitors (810, 990, 270, 390, 180 and 80 fF). With 3 fF
@@ -43,7 +43,7 @@ little, from 74 to 87 ps at ss_cold and from 27 to 33 ps at ff_cold.
 
 ## The slices on the new phases
 
-We ran the slice benches before (ffdc1f1) and after the change (943cf7f) with `signoff sim
+The slice benches ran before (ffdc1f1) and after the change (943cf7f) with `signoff sim
 signoff/lofaz.toml BENCH --corner C`, the slice extracted. These benches load the generator
 with fixed capacitors for the other slices, so they show the new generator and not the new
 load. The middle column has the wire loads without the trim.
@@ -69,7 +69,7 @@ from 7.32 to 7.81 mV.
 
 Each of the bench's fifteen slice loads stands for its preamp with ideal parts: 151 fF
 capacitors for Cp and Cn, 100 fF for the preamp's input, and the rppd loads with 77 and
-73 uA sinks. We tried the slice's own parts instead (two cap_cmim units each for Cp and Cn,
+73 uA sinks. The slice's own parts were tried instead (two cap_cmim units each for Cp and Cn,
 `lofaz_preamp` on a `lofaz_bias` line, and the taps 10 mV below the input so that every latch
 decides). At tt, ss_hot and ff_hot the lead read 86.2, 131.4 and 64.3 ps and the non-overlap
 206.4, 333.5 and 142.4 ps, within 1 ps of the bench in use. At ss_cold and ff_cold the

@@ -1,6 +1,6 @@
 # Operating point of the slice with its clock generator at ss_cold
 
-## What we saw
+## What the runs showed
 
 At ss_cold the operating point of a slice bench with the clock generator failed. gmin and
 source stepping failed and the transient operating point stopped with 'timestep too
@@ -11,7 +11,7 @@ slice with fixed phase levels found it at ss_cold.
 
 Every run takes the ngspice option `rshunt=1e12` (in `signoff/lofaz.toml`), which hangs
 1 Tohm from every node to ground, so that every node has a DC path while the operating
-point is solved. We did not find which node needed it. At 150 fF that is a time constant of 0.15 s, far longer than any
+point is solved. Which node needed it was not found. At 150 fF that is a time constant of 0.15 s, far longer than any
 run, and well below the junction leakage of the switches.
 
 In the first whole sign-off run, three of the 60 mismatch samples of `slice_offset` at

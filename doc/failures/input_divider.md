@@ -1,6 +1,6 @@
 # Gain from the slice input to the latch below budget
 
-## What we saw
+## What the runs showed
 
 `slice_offset` at tt (schematic) read A alpha = 1.94 with Cp = Cn = 100 fF, where the
 budget is 3 at the lowest-gain corner. The preamp's own loop gain was 3.8 to 5.5 over the

@@ -1,6 +1,6 @@
 # Operating point with the isolated p-wells at ss_hot
 
-## What we saw
+## What the runs showed
 
 Once every slice bench carried the isolboxes of the input and tap wells
 (`cir/lofaz_slice_wells.spice`), the operating point of `slice_decision` failed at ss_hot,

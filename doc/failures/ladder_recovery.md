@@ -1,6 +1,6 @@
 # Taps recover at the pace of the switches, not of the ladder
 
-## What we saw
+## What the runs showed
 
 `ladder_kick` at tt (schematic, 25 ohm segments, 15 slices) read a worst tap error of
 56 mV 0.5 ns after p2 rises, where the budget is 1 mV. The taps dip by up to 60 mV when

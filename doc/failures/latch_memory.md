@@ -1,6 +1,6 @@
 # Latch leaned towards its previous decision
 
-## What we saw
+## What the runs showed
 
 In the latch sweep (`design/strongarm_sweep.py`), a StrongARM latch whose outputs drove the
 NAND SR latch directly decided inputs of 2 to 10 mV the wrong way after a decision of the

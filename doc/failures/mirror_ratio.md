@@ -1,6 +1,6 @@
 # Tail current 65 % above its ratio
 
-## What we saw
+## What the runs showed
 
 The first bias diode was two separate W2/L1 devices and each tail a single W30/L1 device.
 In the `preamp_loop` bench at tt the preamp drew 250 uA from a 20 uA reference instead of

@@ -1,6 +1,6 @@
 # Operating point of the model's slice run
 
-## What we saw
+## What the runs showed
 
 The model's slice run first held all 32 slices in one deck, each with its own input and tap
 source, with two clock generators and two bias blocks. At ss_cold its operating point failed

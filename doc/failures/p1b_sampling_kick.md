@@ -1,6 +1,6 @@
 # p1b kicked vin and the taps at the sampling instant
 
-## What we saw
+## What the runs showed
 
 With the drawn slice, every ladder tap was 15 to 21 mV off when p1e crossed half the supply
 (`ladder_sample_error`, CI runs of fa7174c and 60569ce), and the code transitions of the ramp

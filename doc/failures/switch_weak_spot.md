@@ -1,6 +1,6 @@
 # Bottom-plate switches stall in mid-range at ss_cold
 
-## What we saw
+## What the runs showed
 
 The first input and reference switches were plain transmission gates, nmos 4 um and pmos
 8 um at minimum length, with the pmos wells on avdd. At ss_cold (1.08 V, -40 C) their

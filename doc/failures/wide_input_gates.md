@@ -1,6 +1,6 @@
 # Wider bottom-plate gates make the slice remember more at ss_cold
 
-## What we saw
+## What the runs showed
 
 With the bottom-plate gates' bodies on their driven side, the input gate and Cn's p1 gate
 were doubled to nmos 16 um and pmos 32 um, as the plan asked. At ss_cold (schematic)
