@@ -250,8 +250,7 @@ Review of the second cut
 
 These findings come from the review of the second cut (Design review of the architecture,
 Review of the second cut). The ones that this cut's work answers are below, with the same
-columns. G1 to G3 and G7 concern the bootstrapped input gates and the model's agreement at
-ss_cold, which are not built yet and stay in ``signoff/pending``.
+columns.
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +261,54 @@ ss_cold, which are not built yet and stay in ``signoff/pending``.
      - Severity
      - Fix
      - Covered by
+   * - G1
+     - At the crossing with ss MOS, 1.08 V, -40 C and bcs passives the ref8 slice shifted 7.3
+       and -6.1 mV after a far-end sample, most of it xp lagging vin through the input gate,
+       which conducts weakly in mid-range; the held sine's gain at 121 MHz was 0.90 at
+       ss_cold.
+     - Serious, held
+     - The nmos of the 15 input gates takes one bootstrapped line (``lofaz_bootstrap``): a
+       1.5 pF cap_cmim charged to avdd in p2 and put between vin and the line in p1, its
+       bottom plate on vin through an nmos in an isolated p-well whose gate is the line, its
+       pull-down a stack of three on avdd, p1e's complement and the p1e request's complement
+       ``p1r_n`` from the generator. The input gate reads 0.098 to 0.210 kohm over the
+       input range at the sampling instant over the corners, the largest held oxide voltage
+       1.3224 V at ff_cold (``bootstrap_line``, schematic, fe9d1b5). In ``slice_recovery``
+       (extracted slice, 64c71fe) the ref8 shifts fell to 2.44 mV at ss_cold and 1.22 mV at
+       ss_hot, with an xp part under 0.5 mV; the low end of the range now sets the row, at
+       7.57 and 6.35 mV, since the line opens the gate 0.4 to 0.5 ns into p1 at ss_cold.
+       Attempts 6 to 9 are in ``doc/attempts/recovery_shift.md``; the row stays unmet and
+       listed. The model's held sine at ss_cold reads a gain of 0.93 at 0.6 V, 0.91 to 0.96
+       over the range (``model``, extracted slice, c68642d).
+     - Own rows ``recovery_shift`` (pending), ``input_gate_resistance`` at every corner and
+       ``bootstrap_oxide`` at ff_cold; ``model_agreement_ss_cold``; planted fault
+       ``pulldown_single``
+   * - G2
+     - A restore to one shared copy of the auto-zero level would carry 0.57 pC from the 15
+       decided slices onto its line, about 45 mV on every slice at once at the sampling
+       instant, which ``slice_recovery`` cannot see.
+     - Serious, not built
+     - Not built. The split of the recovery shift shows the top plates' part at the low end
+       coming from the late line, not from the auto-zero level's decay, so the restore would
+       not answer what is left (``doc/attempts/recovery_shift.md``, attempt 8).
+     - None; the row it would gain stays in ``signoff/pending``
+   * - G3
+     - A resistive share of the tail cannot give the loop the common-mode gain of 1.64 that
+       the row needs without more current than the whole tail.
+     - Serious, dropped
+     - Dropped; the mirror that the specification names stays.
+     - None
+   * - G7
+     - The model read 23.67 to 23.79 dB at ss_cold, while the transistors lost about 3 dB
+       against an ideal quantizer there, because the model's lag and memory were linear and
+       taken at one frequency, and agreement was checked at tt only.
+     - Serious
+     - The model reads the held sine's gain and lag as quadratic functions of the input
+       level from the charge that all fifteen slices store while they sample a 121 MHz sine,
+       and its memory term from the 32 slices on their own input lines (``doc/model.md``,
+       Held sine and Memory). The agreement bench runs at ss_cold as well as tt:
+       AGREE_SS_COLD.
+     - Own row ``model_agreement_ss_cold``; locked row ``model_agreement`` at tt
    * - G4
      - Without the bottom-plate gates' dummies p2 rose 55 ps earlier at ff_cold, which takes
        the p1b-to-p2 gap to about 80 ps with wire loads, yet ``clkgen_timing`` loaded the
@@ -314,6 +361,12 @@ ss_cold, which are not built yet and stay in ``signoff/pending``.
    * - N3
      - The boosted line reaches about 2 V at ff_cold, above the 1.65 V at which the kit
        characterises its lv devices.
-     - Minor, open
-     - The bootstrap is not built yet. Its stacked pull-down and an oxide row come with it.
-     - ``signoff/pending``
+     - Minor
+     - The line's pull-down is a stack of three, its upper device's gate on avdd and its
+       middle node lifted from avdd as p1 starts, and the switch to vin sits in an isolated
+       p-well on the bottom plate. ``bootstrap_line`` reads every device's gate-source,
+       gate-drain and gate-body voltage over a run at ff_cold: the largest held for 200 ps is
+       1.3224 V (the top-plate pmos, gate at avdd while the line sits at vss), printed to
+       10 mV as 1.32 V, and the largest peak 1.435 V (schematic, fe9d1b5).
+     - Own row ``bootstrap_oxide``; planted fault ``pulldown_single`` (a single pull-down
+       device, caught at 1.79 V)

@@ -22,11 +22,14 @@ correction turns the thermometer code into binary.
 ```
 
 The comparator slice is drawn, and every bench that holds a slice simulates its extracted
-netlist (capacitance only). The ladder, bias, clock generator and encoder are still
-schematic with estimated wire loads. The bottom-plate gates of each slice have both bodies
-on their driven side, the nmos in an isolated p-well, so they stay strong in mid-range at
-the slow cold corner. The wells' isolboxes sit one level above the slice, in
-`cir/lofaz_slice_wells.spice`.
+netlist (capacitance only). The ladder, bias, clock generator, encoder and the input gates'
+bootstrap are still schematic with estimated wire loads. The nmos of the fifteen input gates
+takes its gate from one bootstrapped line, `bst`, which rises to about the supply above vin
+within 0.42 ns of p1e at ss_cold and holds there until the sampling instant, so the input
+gate conducts evenly over the input range; its pmos stays on p1b. The bottom-plate gates of
+each slice have both bodies on their driven side, the nmos in an isolated p-well, so they
+stay strong in mid-range at the slow cold corner. The wells' isolboxes sit one level above
+the slice, in `cir/lofaz_slice_wells.spice`.
 
 Whole-circuit runs co-simulate the encoder. Its synthesised gate netlist runs in Icarus
 inside ngspice (`cir/lofaz_encoder_cosim.spice`), with bridges at half of dvdd and the
@@ -239,12 +242,14 @@ read.
 |---|---|
 | `cir/lofaz_ladder.spice` | 16 rppd segments of 25 ohm |
 | `cir/lofaz_bias.spice` | nmos diode and the nbias line of the 15 tails |
-| `cir/lofaz_switch.spice` | transmission gate with half-size dummies |
+| `cir/lofaz_switch.spice` | transmission gate with half-size dummies; its nmos gate is a port of its own |
+| `cir/lofaz_bootstrap.spice` | the input gates' bootstrap: a 1.5 pF cap_cmim charged to avdd in p2 and put between vin and the line `bst` in p1, with its switches and a stacked pull-down |
 | `cir/lofaz_preamp.spice` | resistively loaded nmos pair, 150 uA tail |
 | `cir/lofaz_latch.spice` | StrongARM latch and SR latch |
 | `cir/lofaz_slice.spice` | Cp, Cn, switches, replica gate, preamp and latch; drawn by `layout/lofaz_slice.py` |
 | `cir/lofaz_slice_wells.spice` | isolboxes of the slice's two isolated p-wells, one level above the slice |
-| `cir/lofaz_clkgen.spice` | two-phase non-overlap generator from sg13g2_stdcell cells |
+| `cir/lofaz_clkgen.spice` | two-phase non-overlap generator from sg13g2_stdcell cells; it also gives the bootstrap p1r_n, the complement of its p1e request |
+| `bench/input_line.spice` | bench fixture: one bootstrap with its line's wire and the other fourteen input gates' nmos, for benches that hold fewer slices than the macro |
 | `rtl/lofaz_encoder.sv` | encoder, synthesised by `rtl/lofaz_encoder.tcl` and written on transistors by `scripts/gates_to_spice.tcl` |
 | `cir/lofaz_encoder_cosim.spice`, `cir/lofaz_encoder_cosim.v` | the encoder's gate netlist in Icarus inside ngspice, with its bridges and pin loads; compiled by `make encoder` |
 | `cir/lofaz_adc.spice` | top netlists `lofaz_adc` (encoder on transistors) and `lofaz_adc_cosim` (encoder co-simulated), typed out by `scripts/top_netlist.py` |
