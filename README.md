@@ -24,12 +24,13 @@ correction turns the thermometer code into binary.
 The comparator slice is drawn, and every bench that holds a slice simulates its extracted
 netlist (capacitance only). The ladder, bias, clock generator, encoder and the input gates'
 bootstrap are still schematic with estimated wire loads. The nmos of the fifteen input gates
-takes its gate from one bootstrapped line, `bst`, which rises to about the supply above vin
-within 0.42 ns of p1e at ss_cold and holds there until the sampling instant, so the input
-gate conducts evenly over the input range; its pmos stays on p1b. The bottom-plate gates of
-each slice have both bodies on their driven side, the nmos in an isolated p-well, so they
-stay strong in mid-range at the slow cold corner. The wells' isolboxes sit one level above
-the slice, in `cir/lofaz_slice_wells.spice`.
+takes its gate from one bootstrapped line, `bst`, so the input gate conducts evenly over the
+input range; its pmos stays on p1b. At ss_cold the line reaches vin plus 0.5 V 0.42 ns after
+p1e rises and about vin plus 0.8 V by the sampling instant (a hand run of `slice_recovery`'s
+last transient on a 0.38 V input, extracted slice, 64c71fe). The bottom-plate gates of each
+slice have both bodies on their driven side, the nmos in an isolated p-well, so they stay
+strong in mid-range at the slow cold corner. The wells' isolboxes sit one level above the
+slice, in `cir/lofaz_slice_wells.spice`.
 
 Whole-circuit runs co-simulate the encoder. Its synthesised gate netlist runs in Icarus
 inside ngspice (`cir/lofaz_encoder_cosim.spice`), with bridges at half of dvdd and the
