@@ -309,8 +309,7 @@ columns.
        Held sine and Memory). The agreement bench runs at ss_cold as well as tt. At
        ss_cold its gap reads 0.44 dB, 24.59 dB on transistors against 24.15 dB in the
        model (``signoff sim signoff/lofaz.toml agreement --corner ss_cold`` on c68642d,
-       extracted slice); the transistors there now sit about 1.2 dB under an ideal 4-bit
-       quantizer's 25.8 dB rather than 3 dB.
+       extracted slice).
      - Own row ``model_agreement_ss_cold``; locked row ``model_agreement`` at tt
    * - G4
      - Without the bottom-plate gates' dummies p2 rose 55 ps earlier at ff_cold, which takes
