@@ -8,10 +8,11 @@ xcb2 a b cap_cmim w=22.4u l=22.4u
 cbp b vss 8f                                       $ bottom plate to substrate, about 0.008 fF/um2
 
 * CLOCKS
-* The line is up from the p1e request (p1r_n low) until p1e falls, so it starts two stages
-* ahead of p1e and still falls after the sampling instant. Started from p1e, it rose only
-* 0.5 to 0.7 ns into p1 at ss_cold, and the floating bottom plate of a low input was dragged
-* by its own top plate meanwhile.
+* The line is up from the p1e request (p1r_n low) until p1e falls, so its pull-down lets go
+* two stages ahead of p1e and it still falls after the sampling instant. At ss_cold it reaches
+* vin plus 0.5 V 0.42 ns after p1e rises on a 0.38 V input (slice_recovery's last transient,
+* extracted slice); a low input's bottom plate floats until then, which sets the recovery
+* shift there (recovery attempts 7 to 9).
 xp1en p1en p1e dvdd vss sg13g2_inv_8               $ 48 um of pull-down gate and the two nands
 xon1 on p1r_n p1en dvdd vss sg13g2_nand2_2         $ p1e request or p1e, two in parallel for 50 fF
 xon2 on p1r_n p1en dvdd vss sg13g2_nand2_2
@@ -32,8 +33,8 @@ xmbg b reset vss vss sg13_lv_nmos w=32u l=0.13u ng=1 ad=10.88p as=10.88p pd=64.6
 * Both pmos have their nwell on a, the highest node. The charging pmos takes the line as its
 * gate, which rides with a in p1.
 xmch a bst avdd a sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u    $ restores a within 0.5 ns at ss_cold
-xmtop a c bst a sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u     $ moves the line by 1 V in about 0.1 ns
-xmcon c on b vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u       $ takes c below a less a threshold within 0.1 ns
+xmtop a c bst a sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u     $ wider, its drain and c's load made the line later (recovery attempt 9)
+xmcon c on b vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u       $ takes c to b as the line starts; 12 um left the line no earlier
 xmcoff c on avdd avdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ holds c at avdd while a recharges
 
 * LINE PULL-DOWN
