@@ -370,5 +370,5 @@ columns.
        gate-drain and gate-body voltage over a run at ff_cold: the largest held for 200 ps is
        1.3224 V (the top-plate pmos, gate at avdd while the line sits at vss), printed to
        10 mV as 1.32 V, and the largest peak 1.435 V (schematic, fe9d1b5).
-     - Own row ``bootstrap_oxide``; planted fault ``pulldown_single`` (a single pull-down
-       device, caught at 1.79 V)
+     - Own row ``bootstrap_oxide``; planted fault ``pulldown_single`` (the pull-down without
+       its upper device, caught at 1.71 V in ``signoff sim`` at ff_cold on a patched copy)
