@@ -3,9 +3,11 @@
 * BOOST CAPACITOR
 * Top plate a, bottom plate b. The line carries 15 input-gate nmos of 8 um and 90 fF of wire,
 * about 0.4 pF with this block's own devices, so the line sits near vin plus 0.8 of the supply.
-xcb1 a b cap_cmim w=22.4u l=22.4u                  $ 1.5 pF in the pair
-xcb2 a b cap_cmim w=22.4u l=22.4u
-cbp b vss 8f                                       $ bottom plate to substrate, about 0.008 fF/um2
+* 1.8 pF keeps the input gate under 0.25 kohm with ss MOS at 1.08 V and -40 C with bcs
+* passives (0.214 kohm), where 1.5 pF read 0.269 kohm (bootstrap_line at that crossing).
+xcb1 a b cap_cmim w=24.5u l=24.5u                  $ 1.8 pF in the pair
+xcb2 a b cap_cmim w=24.5u l=24.5u
+cbp b vss 10f                                      $ bottom plate to substrate, about 0.008 fF/um2
 
 * CLOCKS
 * The line is up from the p1e request (p1r_n low) until p1e falls, so its pull-down lets go
