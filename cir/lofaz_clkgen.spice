@@ -16,8 +16,8 @@ xp1eon2 p1e_on clk_n p2 dvdd vss sg13g2_nor2_2
 xp1eonn p1e_on_n p2b clk_p dvdd vss sg13g2_nand2_2 $ p2b on the pin next to the output, it comes last
 
 * BOOTSTRAP START
-* The p1e request, inverted, lets the bootstrap start its line two stages ahead of p1e, about
-* 0.3 ns at ss_cold. Started from p1e, the line rose only 0.5 to 0.7 ns into p1 there.
+* The p1e request, inverted, lets the bootstrap's pull-down go two stages ahead of p1e: p1r_n
+* crosses half the supply about 0.13 ns before p1e at ss_cold (slice_recovery's last transient).
 xp1r p1r_n p1e_on dvdd vss sg13g2_inv_4                $ 48 um of the bootstrap's pull-down
 
 * P1 REQUEST
@@ -27,7 +27,7 @@ xp1r p1r_n p1e_on dvdd vss sg13g2_inv_4                $ 48 um of the bootstrap'
 * before the top plates froze and kicked vin and every tap by 15 to 20 mV as Cn stored them.
 xp1on p1_on p1e_on_n dvdd vss sg13g2_inv_4         $ drives the p1b predrivers as well; its size trims the lead
 xp1onn1 p1_on_n p1_on dvdd vss sg13g2_inv_4        $ inv_4 and inv_2 in parallel: their load on p1_on sets the lead
-xp1onn2 p1_on_n p1_on dvdd vss sg13g2_inv_2        $ at 132 ps at ss_cold and 60 ps at ff_cold
+xp1onn2 p1_on_n p1_on dvdd vss sg13g2_inv_2        $ at 132 ps at ss_cold and 58 ps at ff_cold
 
 * P2 REQUEST
 xp2on1 p2_on clk_p p1 dvdd vss sg13g2_nor2_2       $ p1 low is the second non-overlap gap
