@@ -307,15 +307,37 @@ and junction capacitance to c and to the line, and the line's first charge, with
 plate floating or held, is set by the top-plate pmos and the line's 0.45 pF together. None
 was kept; the block stays as in fe9d1b5.
 
+## Attempt 10: boost capacitor 1.8 pF
+
+The boost capacitor went from 1.5 to 1.8 pF for the input gate's resistance at the crossing
+with ss MOS, 1.08 V, -40 C and bcs passives, where `bootstrap_line` read 0.269 kohm against
+0.25 kohm (0.214 kohm with 1.8 pF). No figure was predicted for this row before the run; a
+higher line level was expected to open the gate of a low input a little earlier.
+`signoff sim signoff/lofaz.toml slice_recovery --corner C` on 4be51bd, extracted slice:
+
+| Corner | Stepped slice | Shift | xp lagging vin | Tap side | Top plates | Sum of parts |
+|---|---|---|---|---|---|---|
+| ss_cold | ref1 from 0.85 V | -5.37 mV | -0.67 mV | 1.07 mV | -6.13 mV | -5.73 mV |
+| ss_cold | ref8 from 0.35 V | 1.46 mV | 0.39 mV | -2.09 mV | 3.09 mV | 1.40 mV |
+| ss_cold | ref8 from 0.85 V | -1.95 mV | -0.35 mV | 1.78 mV | -3.17 mV | -1.75 mV |
+| ss_cold | ref15 from 0.35 V | -0.24 mV | 0.38 mV | -0.85 mV | 0.05 mV | -0.43 mV |
+| ss_hot | ref1 from 0.85 V | -5.86 mV | -0.69 mV | 0.87 mV | -6.35 mV | -6.18 mV |
+| ss_hot | ref8 from 0.35 V | 0.49 mV | 0.34 mV | -1.32 mV | 1.52 mV | 0.54 mV |
+| ss_hot | ref8 from 0.85 V | -0.98 mV | -0.29 mV | 1.15 mV | -1.92 mV | -1.06 mV |
+| ss_hot | ref15 from 0.35 V | 0.24 mV | 0.41 mV | -0.85 mV | 0.86 mV | 0.42 mV |
+
+alpha read 0.586 at ss_cold and 0.623 at ss_hot. The worst shift fell from 7.57 to 5.37 mV at
+ss_cold and from 6.35 to 5.86 mV at ss_hot, still on the low end of the range.
+
 ## Where the bootstrap leaves the row
 
-With the mended fixture the row reads 7.57 mV at ss_cold and 6.35 mV at ss_hot (ref1, the
-low end of the range) against 3.1 mV, down from 13.2 and 4.15 mV before the bootstrap. The
-middle of the range, which set the row before, now reads 2.44 and 1.22 mV. What is left is
-the start of the line in p1 at low inputs: the input gate opens 0.4 to 0.5 ns into p1 at
-ss_cold, and the top plates carry the return of the bottom plate that floated meanwhile.
-Three attempts with the bootstrap (7, 8 and 9) are recorded, so the row stays in
-`signoff/pending` as unmet with its best figure. The next lever would be a line that starts
-at the supply as p1 rises (a clocked pull-up from avdd, with its well on the line so that it
-stays off once the line is boosted past the supply), which needs its own oxide check at
-ff_cold.
+With the mended fixture and the 1.8 pF capacitor the row reads 5.37 mV at ss_cold and
+5.86 mV at ss_hot (ref1, the low end of the range) against 3.1 mV, down from 13.2 and
+4.15 mV before the bootstrap. The middle of the range, which set the row before, now reads
+1.95 and 0.98 mV. What is left is the start of the line in p1 at low inputs: the input gate
+opens about 0.4 ns into p1 at ss_cold, and the top plates carry the return of the bottom
+plate that floated meanwhile. Four attempts with the bootstrap (7 to 10) are recorded, so the
+row stays in `signoff/pending` as unmet with its best figure. The next lever would be a line
+that starts at the supply as p1 rises (a clocked pull-up from avdd, with its well on the line
+so that it stays off once the line is boosted past the supply), which needs its own oxide
+check at ff_cold.
