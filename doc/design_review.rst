@@ -268,18 +268,19 @@ columns.
        ss_cold.
      - Serious, held
      - The nmos of the 15 input gates takes one bootstrapped line (``lofaz_bootstrap``): a
-       1.5 pF cap_cmim charged to avdd in p2 and put between vin and the line in p1, its
+       1.8 pF cap_cmim charged to avdd in p2 and put between vin and the line in p1, its
        bottom plate on vin through an nmos in an isolated p-well whose gate is the line, its
        pull-down a stack of three on avdd, p1e's complement and the p1e request's complement
-       ``p1r_n`` from the generator. The input gate reads 0.098 to 0.210 kohm over the
-       input range at the sampling instant over the corners, the largest held oxide voltage
-       1.3224 V at ff_cold (``bootstrap_line``, schematic, fe9d1b5). In ``slice_recovery``
-       (extracted slice, 64c71fe) the ref8 shifts fell to 2.44 mV at ss_cold and 1.22 mV at
-       ss_hot, with an xp part under 0.5 mV; the low end of the range now sets the row, at
-       7.57 and 6.35 mV, since the line opens the gate 0.4 to 0.5 ns into p1 at ss_cold.
-       Attempts 6 to 9 are in ``doc/attempts/recovery_shift.md``; the row stays unmet and
-       listed. The model's held sine at ss_cold reads a gain of 0.93 at 0.6 V, 0.91 to 0.96
-       over the range (``model``, extracted slice, c68642d).
+       ``p1r_n`` from the generator. ``bootstrap_line`` (schematic, 4be51bd) reads the input
+       gate at 0.090 kohm at ff_cold and 0.179 kohm at ss_cold, and 0.214 kohm at the
+       crossing above, where 1.5 pF read 0.269 kohm; the largest held oxide voltage is
+       1.3223 V at ff_cold. In ``slice_recovery`` (extracted slice, 4be51bd) the ref8 shifts
+       fell to 1.95 mV at ss_cold and 0.98 mV at ss_hot, with an xp part under 0.4 mV; the
+       low end of the range now sets the row, at 5.37 and 5.86 mV, since the line opens the
+       gate about 0.4 ns into p1 at ss_cold. Attempts 6 to 10 are in
+       ``doc/attempts/recovery_shift.md``; the row stays unmet and listed. The model's held
+       sine at ss_cold reads a gain of 0.93 at 0.6 V, 0.91 to 0.96 over the range
+       (``model``, extracted slice, c68642d, with the 1.5 pF capacitor).
      - Own rows ``recovery_shift`` (pending), ``input_gate_resistance`` at every corner and
        ``bootstrap_oxide`` at ff_cold; ``model_agreement_ss_cold``; planted fault
        ``pulldown_single``
@@ -290,7 +291,7 @@ columns.
      - Serious, not built
      - Not built. The split of the recovery shift shows the top plates' part at the low end
        coming from the late line, not from the auto-zero level's decay, so the restore would
-       not answer what is left (``doc/attempts/recovery_shift.md``, attempt 8).
+       not answer what is left (``doc/attempts/recovery_shift.md``, attempts 8 and 10).
      - None; the row it would gain stays in ``signoff/pending``
    * - G3
      - A resistive share of the tail cannot give the loop the common-mode gain of 1.64 that
