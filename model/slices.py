@@ -10,10 +10,10 @@ from model import blocks, spice
 LSB = 0.03125
 VREFN, VREFP = 0.35, 0.85
 SEGMENT_OHM = 25.0
-# Each input is driven stiffly. The line fixture's fourteen Cp keep the last input through p2,
-# where the macro's go to their taps, and through 50 ohm that charge reached the slice late in
-# p1 at ss_cold as a memory the macro does not have. The macro's input error at the sampling
-# instant comes from the kick deck.
+# Each input is driven stiffly, so these decks measure the slice's own memory; the macro's
+# input error at the sampling instant, with its 50 ohm source and fifteen slices, comes from
+# the kick deck. The line fixture's first cut kept fourteen Cp on the previous input through
+# p2, and through 50 ohm that charge made a memory at ss_cold that the macro does not have.
 INPUT_OHM = 2.0
 SLICES = 32
 GROUP = 8                        # slices a deck, on one clock generator and one bias

@@ -61,28 +61,28 @@ each slice keeps one mismatch draw throughout:
 
 The input gate's nmos takes its gate from the bootstrapped line. Each slice of these decks
 has its own input, so each gets its own line from the bench fixture `input_line`: the
-bootstrap, the line's 90 fF of wire, and the other fourteen input gates' nmos on their Cp. The
-macro's generator drives one bootstrap, so the first slice's bootstrap takes p1e from the
-generator and the other seven take a copy of it that loads nothing. The fixed capacitor on p1
-that stands for seven more slices went from 380 to 275 fF, about 15 fF a slice for the input
-gate's nmos, which left p1.
+bootstrap, the line's 90 fF of wire, and the other fourteen input gates' nmos with their far
+side open. The macro's generator drives one bootstrap, so the first slice's bootstrap takes
+p1e and p1r_n from the generator and the other seven take copies of them that load nothing.
+The fixed capacitor on p1 that stands for seven more slices went from 380 to 275 fF, about
+15 fF a slice for the input gate's nmos, which left p1.
 
-Each input comes through 2 ohm rather than 50 ohm. The fixture's fourteen Cp keep the last
-input through p2, where the macro's go to their taps, and at ss_cold the line rises late
-enough in p1 that this charge reaches the slice's input shortly before the sampling instant.
-Through 50 ohm it made a memory that the macro does not have. Slices 0 to 7 at ss_cold
-(mismatch sample 1, schematic slice, runs made for this note) read:
+Each input comes through 2 ohm rather than 50 ohm, so these decks measure the slice's own
+memory, and the input's error at the sampling instant, with the macro's 50 ohm source and
+its fifteen slices on one input, comes from the kick deck as k_k(x). The choice was made with
+the fixture's first cut, which kept the fourteen gates' Cp on the previous input through p2
+and, through 50 ohm, made a memory that the macro does not have. Slices 0 to 7 at ss_cold
+(mismatch sample 1, schematic slice, that first fixture, runs made for this note) read:
 
 | Input of each slice | Memory |
 |---|---|
-| 50 ohm, fixture as it is | -6.4 to -8.0 % |
+| 50 ohm, fixture as it was | -6.4 to -8.0 % |
 | 50 ohm, the fourteen plates returned to 0.6 V in p2 (a copy of the fixture, for this run) | -0.9 to -2.6 % |
-| 2 ohm, fixture as it is | -0.9 to -2.5 % |
+| 2 ohm, fixture as it was | -0.9 to -2.5 % |
 | 50 ohm, no bootstrap (the nmos on p1, as before) | -0.2 to -3.0 % |
 
-At tt the same eight slices through 50 ohm read -0.05 to +0.02 %. The macro's input, with its
-source, wire and fifteen slices, is the kick deck's, and so is the input's error at the
-sampling instant that k_k(x) carries.
+At tt the same eight slices through 50 ohm read -0.05 to +0.02 %. The fixture now leaves the
+other gates' far side open; the slice decks were not run again through 50 ohm with it.
 
 In p1 the line floats at the operating point, so a switch holds every line at avdd for the
 operating point and lets go 0.3 ns into the run, and the kick deck starts its transient from
