@@ -372,7 +372,16 @@ def tracking(samples, alpha, memory):
 def from_point(folder, deck):
     """The deck with every node's starting guess at the operating point that `op` finds for it."""
     control = deck.index(".control")
-    log = spice.run(folder, "kick_point", deck[:control] + ".control\nop\nprint all\n.endc\n.end\n")
+    ask = ".control\nop\nprint all\n.endc\n.end\n"
+    try:
+        log = spice.run(folder, "kick_point", deck[:control] + ask)
+    except spice.SimulationError:
+        # With the planted long ladder segment at ss_cold (mismatch sample 2) every start from
+        # the guesses went to NaN in gmin stepping; the same deck without guesses, Newton first,
+        # found a plain point (taps in order, 2 mA from avdd).
+        plain = [text for text in deck[:control].splitlines() if not text.startswith(".nodeset")]
+        plain = [text.replace(".option reltol=1e-3 noopiter", ".option reltol=1e-3") for text in plain]
+        log = spice.run(folder, "kick_point_plain", "\n".join(plain) + "\n" + ask)
     values = [f"v({name})={float(value):.6g}" for name, value in
               re.findall(r"^([^\s#]+) = (\S+)$", log, re.MULTILINE)]
     if len(values) < 100:

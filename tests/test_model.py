@@ -285,3 +285,20 @@ def test_first_deck_that_runs(monkeypatch):
     assert spice.first_that_runs(".", [("a", "good"), ("b", "bad")]) == "log of a"
     with pytest.raises(spice.SimulationError, match="c"):
         spice.first_that_runs(".", [("a", "bad"), ("c", "bad")])
+
+
+def test_kick_point_falls_back_to_a_start_without_guesses(monkeypatch, tmp_path):
+    decks = {}
+
+    def run(folder, name, text):
+        decks[name] = text
+        if name == "kick_point":
+            raise spice.SimulationError("gmin stepping failed")
+        return "\n".join(f"n{k} = 0.{k:03d}" for k in range(120))
+
+    monkeypatch.setattr(spice, "run", run)
+    deck = ("title\n.option reltol=1e-3 noopiter\n.nodeset v(a)=1\nr1 a 0 1\n"
+            ".control\ntran 1n 2n\n.endc\n.end\n")
+    started = blocks.from_point(tmp_path, deck)
+    assert ".nodeset" not in decks["kick_point_plain"] and "noopiter" not in decks["kick_point_plain"]
+    assert ".nodeset v(n0)=0" in started and "v(a)=1" not in started and "tran 1n 2n" in started
