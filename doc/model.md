@@ -4,7 +4,10 @@ The model is the macro written as numpy equations (`model/adc.py`), with every p
 taken from block runs that the `model` bench makes at its own corner and mismatch sample
 (`model/slices.py`, `model/blocks.py`, `model/params.py`). It judges what transistor runs
 are too short for: the DNL and INL yield over 10,000 macros and the SNDR of a long
-near-Nyquist sine. The `agreement` bench compares it with the whole circuit on transistors.
+near-Nyquist sine. The `agreement` bench compares it with the whole circuit on transistors,
+at tt and at ss_cold, on a 64-sample coherent sine at 31/64 fs: in the CI run of aba53cc the
+gap is 0.65 dB at tt (24.77 dB on transistors, 25.42 dB in the model) and 0.08 dB at ss_cold
+(24.23 and 24.15 dB), against 1.5 dB; both runs are one mismatch sample each.
 
 ## Equations
 
@@ -117,35 +120,39 @@ On a 32-sample record at tt (schematic, sample 1) their second harmonic was 10.5
 and 0.6 mV on slice 8, while every slice's stored charge showed 0.11 to 0.17 mV. That bend
 reaches no decision, which is made at the tap.
 
-From the `model` runs (extracted slice, two mismatch samples at each corner):
+From the `model` runs of the CI run of aba53cc (extracted slice, two mismatch samples at each
+corner, the bootstrap with its 1.8 pF capacitor):
 
 | Held sine | tt | ss_cold |
 |---|---|---|
-| Gain at 0.6 V | 0.955 | 0.939, 0.944 |
-| Gain from 0.36 to 0.84 V | 0.946 to 0.955 | 0.879 to 1.055 |
-| Lag at 0.6 V | 21.4, 21.5 degrees | 21.9, 22.5 degrees |
-| Lag from 0.36 to 0.84 V | 19.3 to 21.5 degrees | 14.4 to 23.8 degrees |
-| Part that depends on the level, rms over the sine | 1.5 mV | 9.0, 10.1 mV |
-| Fit residual, rms | 0.54, 0.57 mV | 0.77 mV |
-| Offset c | 0.9 mV | 3.3, 3.4 mV |
+| Gain at 0.6 V | 0.957, 0.956 | 0.931, 0.931 |
+| Gain from 0.36 to 0.84 V | 0.947 to 0.957 | 0.912 to 0.957 |
+| Lag at 0.6 V | 22.1, 22.0 degrees | 23.2, 23.2 degrees |
+| Lag from 0.36 to 0.84 V | 19.8 to 22.1 degrees | 20.3 to 23.4 degrees |
+| Part that depends on the level, rms over the sine | 1.56, 1.54 mV | 2.70, 2.66 mV |
+| Fit residual, rms | 0.54, 0.53 mV | 1.33, 1.28 mV |
+| Offset c | 0.68, 0.71 mV | 2.09, 2.19 mV |
 
-At tt the held sine keeps one gain and lag to within 1.5 mV rms (0.05 LSB). At ss_cold it
-does not, and the model carries G(u) and L(u) at every corner. In the kick deck at ss_cold
-(schematic, sample 1) the line comes up late in p1. The boost capacitor's bottom plate dips to
--0.46 V as p1 starts, the line reaches vin plus 0.70 to 0.78 V only by the sampling instant,
-and the bottom plate is still 13 mV (input 0.4 V) to 51 mV (0.8 V) below vin then. The slices'
-bottom plates follow vin closely (gain 0.955, lag 8.6 degrees, second harmonic 3.4 mV,
-against 0.96, 7.4 degrees and 3.2 mV for vin itself), so the dependence sits in the top plates
-at the sampling instant, in the loop's restoration of the charge that p2 moved.
+At tt the held sine keeps one gain and lag to within about 1.5 mV rms (0.05 LSB); at ss_cold
+the part that depends on the level is 2.7 mV rms, and the model carries G(u) and L(u) at
+every corner. The same table from the bootstrap's first cut (commit e8a994f, 1.5 pF) read a gain of 0.879 to 1.055 over the range and
+9.0 to 10.1 mV rms of level dependence at ss_cold. In that first cut's kick deck at ss_cold
+(schematic, sample 1) the line came up late in p1: the boost capacitor's bottom plate dipped
+to -0.46 V as p1 started, the line reached vin plus 0.70 to 0.78 V only by the sampling
+instant, and the bottom plate was still 13 mV (input 0.4 V) to 51 mV (0.8 V) below vin
+then, while the slices' bottom plates followed vin closely, so the dependence sat in the top
+plates at the sampling instant. The first cut's runs were not repeated on the present block
+with the plates saved.
 
 ## Memory
 
 The memory term still comes from the far-end sample of the 32 slices, now each on its own
-line. It reads -3.6 % at ss_cold (-3.66 and -3.57 %, spread 3.2 % over the slices) and
-+0.25 % at tt (`model` runs, extracted slice), against -3.2 % at ss_cold before the
-bootstrap. In the schematic runs of the table above, through 2 ohm, tap 1 read -2.5 % and
-tap 8 -0.9 %, where without the bootstrap they read -0.2 % and -1.5 % and tap 6 -3.0 %: the
-middle of the range gained and its low end lost.
+line. In the CI run of aba53cc it reads -0.57 and -0.52 % at ss_cold (spread 0.83 and
+0.77 % over the slices), -0.25 and -0.26 % at ss_hot and +0.09 to +0.24 % at the other
+corners, against -3.44 and -3.27 % at ss_cold before the bootstrap (CI run of 4040170).
+With the bootstrap's first cut, -3.66 and -3.57 % at ss_cold. In the schematic runs of the
+table above, through 2 ohm, tap 1 read -2.5 % and tap 8 -0.9 %, where without the bootstrap
+they read -0.2 % and -1.5 % and tap 6 -3.0 %.
 
 ## Estimates
 
