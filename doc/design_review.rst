@@ -279,8 +279,9 @@ columns.
        low end of the range now sets the row, at 5.37 and 5.86 mV, since the line opens the
        gate about 0.4 ns into p1 at ss_cold. Attempts 6 to 10 are in
        ``doc/attempts/recovery_shift.md``; the row stays unmet and listed. The model's held
-       sine at ss_cold reads a gain of 0.93 at 0.6 V, 0.91 to 0.96 over the range
-       (``model``, extracted slice, c68642d, with the 1.5 pF capacitor).
+       sine at ss_cold reads a gain of 0.93 at 0.6 V, 0.91 to 0.96 over the range (``model``,
+       extracted slice, CI run of aba53cc). In that run ``input_gate_resistance`` read 0.090
+       to 0.179 kohm and ``bootstrap_oxide`` 1.3223 V, and the fault was caught at 1.77 V.
      - Own rows ``recovery_shift`` (pending), ``input_gate_resistance`` at every corner and
        ``bootstrap_oxide`` at ff_cold; ``model_agreement_ss_cold``; planted fault
        ``pulldown_single``
@@ -307,10 +308,10 @@ columns.
      - The model reads the held sine's gain and lag as quadratic functions of the input
        level from the charge that all fifteen slices store while they sample a 121 MHz sine,
        and its memory term from the 32 slices on their own input lines (``doc/model.md``,
-       Held sine and Memory). The agreement bench runs at ss_cold as well as tt. At
-       ss_cold its gap reads 0.44 dB, 24.59 dB on transistors against 24.15 dB in the
-       model (``signoff sim signoff/lofaz.toml agreement --corner ss_cold`` on c68642d,
-       extracted slice).
+       Held sine and Memory). The agreement bench runs at ss_cold as well as tt. In the
+       CI run of aba53cc (extracted slice, 1.8 pF boost capacitor) its gap reads 0.08 dB at
+       ss_cold (24.23 dB on transistors, 24.15 dB in the model) and 0.65 dB at tt; with the
+       1.5 pF capacitor it read 0.44 dB at ss_cold (``signoff sim`` on c68642d).
      - Own row ``model_agreement_ss_cold``; locked row ``model_agreement`` at tt
    * - G4
      - Without the bottom-plate gates' dummies p2 rose 55 ps earlier at ff_cold, which takes

@@ -46,18 +46,20 @@ ladder (`doc/layout.md`).
 ## Results
 
 The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of
-commit 4040170 on 2026-12-26, with an empty HOME, on 8 cores with nothing else running. It
-took 52 minutes (3147 s) and exited 0. `signoff/lofaz.toml` ended SIGNOFF OPEN, with every failure listed
-in `signoff/pending` and all three planted faults of that configuration caught, and
-`signoff/lofaz_slice.toml` ended SIGNOFF PASS. The commits after 4040170 change the
-README, the datasheet, the plots, `doc/design_review.rst`, a failure note and
-`signoff/pending`, and move the model's retry of a failed deck into one helper in
-`model/spice.py` (its tests pass; no whole CI run was made of it).
+commit aba53cc on 2026-12-26, with an empty HOME, on 8 cores; `make crossings` shared the
+machine for its last 40 minutes. It took 117 minutes (7022 s) and **exited 1**:
+`signoff/lofaz.toml` ended SIGNOFF FAIL, because the rerun of `model_yield` under the planted
+ladder fault found no operating point in the model's kick deck at ss_cold sample 2 and gave
+no value, so the fault check failed (`signoff/pending`, `ci_fault_ladder_segment_long`).
+Every row of that configuration that is not listed in `signoff/pending` held, and the other
+three planted faults were caught. `signoff/lofaz_slice.toml` ended SIGNOFF PASS. The commits
+after aba53cc give the model's kick deck a start without guesses when every start from them
+fails (a hand run of the failing deck found its point that way), update the documents and
+`signoff/pending`, and add `doc/runs/crossings.md`; no whole CI run was made of them.
 
-In this run the encoder is co-simulated in the ramps and in the agreement's sine, the power
-row is read from `adc_power`, and the clock generator carries estimated wire loads on its
-internal nets, with the p1e lead trimmed again on its real load
-(`doc/failures/clkgen_wire_loads.md`).
+In this run the nmos of the fifteen input gates is driven by the bootstrap in every bench
+that holds a slice and in the macro, the model reads the held sine's gain and lag as
+functions of the input level, and the agreement runs at ss_cold as well as tt.
 
 The Source column says what was simulated: "extracted" is the drawn slice extracted by
 Magic (capacitance only) with the other blocks on the schematic, "schematic" has no slice in
@@ -68,19 +70,19 @@ slice.
 
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| Residual offset sigma (`offset_sigma`), 30 mismatch samples | at most 5 mV | 2.00 mV; 2.15 mV | ss_cold; ss_hot | extracted |
-| Latch decision time, 7.8 mV at the slice input (`decision_time`) | at most 1.6 ns | 0.876 ns (worst) | ss_cold | extracted |
+| Residual offset sigma (`offset_sigma`), 30 mismatch samples | at most 5 mV | 1.68 mV; 1.84 mV | ss_cold; ss_hot | extracted |
+| Latch decision time, 7.8 mV at the slice input (`decision_time`) | at most 1.6 ns | 0.897 ns (worst) | ss_cold | extracted |
 | Auto-zero loop phase margin (`preamp_phase_margin`) | at least 60 deg | 96.7 deg (worst) | ff_cold | schematic |
-| Max \|DNL\| on the 128-sample ramp (`dnl_typical`) | at most 0.5 LSB | 0.067 LSB | tt | extracted |
+| Max \|DNL\| on the 128-sample ramp (`dnl_typical`) | at most 0.5 LSB | 0.075 LSB | tt | extracted |
 | Codes present on the ramp (`codes_present`) | 16 | 16 | every corner | extracted |
 | Falling code steps on the ramp (`code_reversals`) | 0 | 0 | every corner | extracted |
-| Power (`power`, read from `adc_power`) | at most 8 mW | 6.48 mW | tt | extracted |
+| Power (`power`, read from `adc_power`) | at most 8 mW | 6.81 mW | tt | extracted |
 | Codes present at 350 MS/s (`codes_present_350`, stretch) | 16 | 16 | tt | extracted |
 | Encoder bench failures (`encoder_bench`) | 0 | 0 of 32,788 vectors | Icarus, RTL and gates | logic |
 | Unknown encoder outputs after reset (`encoder_reset`) | 0 | 0 | Icarus, RTL and gates | logic |
-| Model yield, 10,000 trials, max \|DNL\| and \|INL\| within 0.75 LSB (`model_yield`), 2 samples | at least 95 % | 100 %; 100 % | ss_cold; ss_hot | model |
-| Model SNDR near Nyquist (`model_sndr_nyquist`, stretch), 2 samples | at least 23.5 dB | 23.24 dB (worst, ss_cold sample 2), 23.47 dB at ss_cold sample 1 and 23.30 dB at ff_hot sample 1 (missed), 24.34 to 25.24 dB in the other seven runs | every corner | model |
-| Model against transistors, 64-sample sine (`model_agreement`) | at most 1.5 dB | 0.82 dB (transistors 24.57 dB, model 25.39 dB) | tt | model; extracted |
+| Model yield, 10,000 trials, max \|DNL\| and \|INL\| within 0.75 LSB (`model_yield`), 2 samples | at least 95 % | 100 % in all four runs | ss_cold; ss_hot | model |
+| Model SNDR near Nyquist (`model_sndr_nyquist`, stretch), 2 samples | at least 23.5 dB | 23.97 dB (worst, ss_hot sample 1) to 25.42 dB, met in all ten runs | every corner | model |
+| Model against transistors, 64-sample sine (`model_agreement`) | at most 1.5 dB | 0.65 dB (transistors 24.77 dB, model 25.42 dB) | tt | model; extracted |
 | Encoder setup slack, routed (`encoder_setup_slack`) | at least 0 ns | 0.381 ns (slow) | slow and fast, 5 % derate | logic, routed |
 | Encoder hold slack, routed (`encoder_hold_slack`) | at least 0 ns | 0.118 ns (fast) | slow and fast, 5 % derate | logic, routed |
 | Detailed-route violations of the encoder (`encoder_route`) | 0 | 0 | | logic, routed |
@@ -90,8 +92,8 @@ The drawn slice alone (`signoff/lofaz_slice.toml`):
 | Check or row | Limit | Value |
 |---|---|---|
 | DRC, the kit's KLayout deck | 0 errors | 0 |
-| LVS, Magic and netgen | match | match, 13 ports, each isolated p-well as its nmos body |
-| `decision_time`, extracted | at most 1.6 ns | 0.49, 0.88, 0.85, 0.31, 0.36 ns at tt, ss_cold, ss_hot, ff_cold, ff_hot |
+| LVS, Magic and netgen | match | match, each isolated p-well as its nmos body |
+| `decision_time`, extracted, through the bootstrap | at most 1.6 ns | 0.51, 0.90, 0.83, 0.35, 0.38 ns at tt, ss_cold, ss_hot, ff_cold, ff_hot |
 | LU.b, own script (`latchup_tie_reach`) | 0 areas | 0 |
 | Wide-metal spacing, own script (`wide_metal_spacing`) | 0 places | 0 |
 | Planted layout fault (`tie_row_short`) | caught | caught by `latchup_tie_reach` |
@@ -100,30 +102,36 @@ The project's own rows on the macro:
 
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| Threshold shift after a full-scale step (`recovery_shift`) | at most 3.1 mV | 0.49, 13.2, 4.15, 0.24, 0.24 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot (unmet) | extracted |
-| Tap error 0.5 ns after p2 (`ladder_tap_error`) | at most 1 mV | 19.0 to 36.7 mV | every corner (unmet, out of reach) | extracted |
-| Tap error at the sampling instant (`ladder_sample_error`) | at most 1 mV | 2.36 to 4.43 mV | every corner (unmet, out of reach) | extracted |
+| Threshold shift after a full-scale step (`recovery_shift`) | at most 3.1 mV | 0.49, 5.37, 5.86, 0.24, 0.24 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot (unmet at ss_cold and ss_hot) | extracted |
+| Tap error 0.5 ns after p2 (`ladder_tap_error`) | at most 1 mV | 17.8 to 33.4 mV | every corner (unmet, out of reach) | extracted |
+| Tap error at the sampling instant (`ladder_sample_error`) | at most 1 mV | 5.36 to 7.43 mV | every corner (unmet, out of reach) | extracted |
 | Repeated inputs of the offset search that decide differently (`offset_search_repeat`) | 0 | 0 in 60 samples | ss_cold, ss_hot | extracted |
 | Latch alone, 23 mV through 3.5 kohm at the preamp's common mode (`latch_decision_budget`) | at most 0.8 ns | 0.783 ns | ss_cold | schematic |
-| Non-overlap of the input and reference gates, every device pair, generator on its real load (`clock_nonoverlap`) | at least 100 ps | 133.0 ps | ff_cold | schematic |
-| p1e falling ahead of p1 (`sampling_edge_lead_min`, `_max`) | 50 to 150 ps | 59.7 to 132.2 ps | ff_cold to ss_cold | schematic |
-| Latch window in the whole circuit (`ramp_latch_window`) | at least 0.8 ns | 0.965 ns | ss_hot | extracted |
-| Setup of a thermometer bit at its capture flop (`capture_setup`) | at least 0.21 ns | 1.05 ns | ss_hot | extracted, encoder in Icarus |
-| Hold of a thermometer bit at its capture flop (`capture_hold`) | at least -0.03 ns | 1.06 ns | ff_cold | extracted, encoder in Icarus |
-| Planted clock fault (`p1_request_undersized`) | caught | caught by `sampling_edge_lead_max`: 181.4 ps | ss_cold | schematic |
+| Non-overlap of the input and reference gates and the bootstrapped line, every device pair, generator on its real load (`clock_nonoverlap`) | at least 100 ps | 125.3 ps | ff_cold | schematic |
+| p1e falling ahead of p1 (`sampling_edge_lead_min`, `_max`) | 50 to 150 ps | 57.9 to 131.7 ps | ff_cold to ss_cold | schematic |
+| Input gate resistance at the sampling instant, 0.35 to 0.85 V (`input_gate_resistance`) | at most 0.25 kohm | 0.090 to 0.179 kohm | ff_cold to ss_cold | schematic |
+| Largest oxide voltage of the bootstrap and a slice's bottom-plate gates held for 200 ps (`bootstrap_oxide`) | at most 1.32 V | 1.32 V (1.3223 V before rounding to 10 mV; peak 1.445 V) | ff_cold | schematic |
+| Latch window in the whole circuit (`ramp_latch_window`) | at least 0.8 ns | 0.942 ns | ss_hot | extracted |
+| Setup of a thermometer bit at its capture flop (`capture_setup`) | at least 0.21 ns | 0.962 ns | ss_hot | extracted, encoder in Icarus |
+| Hold of a thermometer bit at its capture flop (`capture_hold`) | at least -0.03 ns | 1.080 ns | ff_cold | extracted, encoder in Icarus |
+| Model against transistors at the slow cold corner (`model_agreement_ss_cold`) | at most 1.5 dB | 0.08 dB (transistors 24.23 dB, model 24.15 dB) | ss_cold | model; extracted |
+| Planted clock fault (`p1_request_undersized`) | caught | caught by `sampling_edge_lead_max`: 167.4 ps | ss_cold | schematic |
 | Planted encoder fault (`padding_swapped`) | caught | caught by `encoder_bench`: 32,772 failures | | logic |
-| Planted ladder fault (`ladder_segment_long`) | caught | caught by `model_yield`: 0 % in all four runs | ss_cold, ss_hot | model |
+| Planted bootstrap fault (`pulldown_single`) | caught | caught by `bootstrap_oxide`: 1.77 V | ff_cold | schematic |
+| Planted ladder fault (`ladder_segment_long`) | caught | **not judged**: one of its four model runs gave no value (ss_cold sample 2) | ss_cold, ss_hot | model |
 
-The capture rows take the flop's setup and hold from the kit's slow and fast Liberty at the
-ramp's slews. Its hold is negative there, so `capture_hold` is met by any bit that changes
-after the edge, and a change just ahead of it counts against setup.
+The oxide row reads its figure to 10 mV. The 2.3 mV above the supply comes from the
+top-plate pmos, whose gate sits at avdd while the line, held by its pull-down in p2, sits up
+to 10 mV below vss. The capture rows take the flop's setup and hold from the kit's slow and
+fast Liberty at the ramp's slews. Its hold is negative there, so `capture_hold` is met by
+any bit that changes after the edge, and a change just ahead of it counts against setup.
 
-Other figures of the same run: INL of 0.07 to 0.17 LSB and DNL of at most 0.10 LSB on the
-ramp at every corner at 250 MS/s (0.11 and 0.09 LSB at 350 MS/s, where the latch window is
-0.76 ns), and A alpha of 1.25 to 2.24 in `slice_decision` (1.25 at ss_cold, where each small
-input follows a large one of the other sign and the slice keeps part of the previous
-sample). The generator and its phase lines take 1.39 to 2.31 mW over the corners in
-`clkgen_timing`.
+Other figures of the same run: INL of 0.07 to 0.23 LSB and DNL of at most 0.15 LSB on the
+ramp at every corner at 250 MS/s (0.15 and 0.18 LSB at 350 MS/s, where the latch window is
+0.75 ns), and A alpha of 1.56 to 2.30 in `slice_decision`. The generator and its phase lines
+take 1.43 to 2.39 mW over the corners in `clkgen_timing`. `bootstrap_line` reads the line's
+fall starting 72 ps (ff_cold) to 191 ps (ss_cold) after the sampling instant and ending 117
+to 314 ps before p2 rises.
 
 ### Power by supply
 
@@ -133,12 +141,14 @@ reset, and takes V times I of every bench source (same run):
 
 | Supply | What it feeds | Power |
 |---|---|---|
-| avdd | fifteen slices (preamps, latches), the bias block and its 20 uA | 3.53 mW |
-| dvdd | clock generator, phase lines and encoder | 2.32 mW |
+| avdd | fifteen slices (preamps, latches), the bias block and its 20 uA, and the input gates' bootstrap | 3.80 mW |
+| dvdd | clock generator, phase lines, the bootstrap's clocks and the encoder | 2.38 mW |
 | vrefp, vrefn | ladder | 0.63 mW |
-| all | | 6.48 mW |
+| all | | 6.81 mW |
 
-The ramps no longer give a total, since the encoder in Icarus draws no dvdd current there.
+Against the CI run of 4040170 (6.48 mW, before the bootstrap) avdd rose by 0.27 mW and dvdd
+by 0.06 mW; the bootstrap's own share is not split out by the bench. The ramps give no
+total, since the encoder in Icarus draws no dvdd current there.
 
 ### Run time
 
@@ -148,74 +158,76 @@ wrote. In the run above:
 
 | Bench | Runs (of them in faults) | Core minutes | Longest run, minutes |
 |---|---|---|---|
-| adc_ramp | 6 (0) | 92.8 | 16.9 |
-| model | 14 (4) | 91.5 | 10.2 |
-| slice_offset | 60 (0) | 47.3 | 1.0 |
-| slice_recovery | 5 (0) | 24.4 | 5.4 |
-| agreement | 1 (0) | 15.4 | 15.4 |
-| clkgen_timing | 10 (5) | 13.7 | 1.6 |
-| ladder_kick | 5 (0) | 9.2 | 2.1 |
-| adc_power | 1 (0) | 5.7 | 5.7 |
-| slice_decision | 10 (0) | 2.3 | 0.3 |
-| encoder_flow | 1 (0) | 1.0 | 1.0 |
+| model | 14 (4) | 213.3 | 24.1 |
+| adc_ramp | 6 (0) | 136.5 | 24.9 |
+| slice_offset | 60 (0) | 66.3 | 1.4 |
+| agreement | 2 (0) | 45.8 | 24.0 |
+| slice_recovery | 5 (0) | 43.9 | 10.2 |
+| clkgen_timing | 10 (5) | 16.4 | 1.8 |
+| ladder_kick | 5 (0) | 10.9 | 2.5 |
+| adc_power | 1 (0) | 7.7 | 7.7 |
+| bootstrap_line | 6 (1) | 5.4 | 0.9 |
+| slice_decision | 10 (0) | 2.7 | 0.3 |
+| encoder_flow | 1 (0) | 0.9 | 0.9 |
+| layout_rules | 10 (5) | 0.2 | 0.1 |
 | latch_decision | 5 (0) | 0.2 | 0.0 |
 | encoder_check | 2 (1) | 0.2 | 0.1 |
-| layout_rules | 10 (5) | 0.1 | 0.0 |
 | preamp_loop | 5 (0) | 0.1 | 0.0 |
 
 | Part of the run | Core minutes | Budget |
 |---|---|---|
-| slice_offset | 47.3 | 25 |
-| model, with its fault reruns | 91.5 | 50 |
-| adc_ramp | 92.8 | 60 |
-| adc_power and agreement | 21.1 | 16 |
-| slice_recovery | 24.4 | 15 |
-| the other benches | 26.8 | 34 (with the layout checks, flow, build and tests) |
-| every bench run | 303.9 | 200 (the whole CI run) |
+| slice_offset | 66.3 | 25 |
+| model, with its fault reruns | 213.3 | 50 |
+| adc_ramp | 136.5 | 60 |
+| adc_power and agreement | 53.5 | 16 |
+| slice_recovery | 43.9 | 15 |
+| the other benches | 37.0 | 34 (with the layout checks, flow, build and tests) |
+| every bench run | 550.6 | 200 (the whole CI run) |
 
-The whole run took 52 minutes (3147 s) on 8 cores and 304 CPU minutes, against 30 minutes and 200 CPU
-minutes. signoff starts the rows' runs in the order of the rows, the locked rows first and
-each row's corners in the locked order, as many at once as there are cores, and plants the
-faults only after every row has run, rerunning each fault's row two runs at a time.
-`signoff help` does not say this. It was read in the tool's own source (`cli.py`,
-`checks/spec.py` and `checks/project.py`) and matches the run folders' start times above:
-the 60 offset samples start first, the ramps about 6 minutes in, and the ladder fault's four
-model runs at the end. The project's files cannot change that order, so the long runs were
-shortened instead. What is still over its budget is listed in `signoff/pending`
-(`ci_cpu_time`), with the attempts on each bench in `doc/attempts/` (`ramp_cpu_time.md`,
-`offset_cpu_time.md`, `recovery_cpu_time.md`, `model_cpu_time.md`,
-`short_benches_cpu_time.md`). Device evaluation of the extracted slices, 121 MOS each, takes
-over 90 % of every run.
+The whole run took 117 minutes (7022 s) on 8 cores and 547 CPU minutes, against 30 minutes
+and 200 CPU minutes, and close to CI's 120 minutes; the CI run of 4040170, before the
+bootstrap, took 52 minutes and 304 CPU minutes. The model's runs more than doubled (13 to 16
+minutes each against 6.5), since its kick deck now samples 32 cycles of the sine to read the
+held sine's dependence on the level and starts from an `op` point. signoff starts the rows'
+runs in the order of the rows, the locked rows first and each row's corners in the locked
+order, as many at once as there are cores, and plants the faults only after every row has
+run, rerunning each fault's row two runs at a time. `signoff help` does not say this. It was
+read in the tool's own source (`cli.py`, `checks/spec.py` and `checks/project.py`) and
+matched the run folders' start times of the CI run of 4040170. What is over its budget is
+listed in `signoff/pending` (`ci_cpu_time`), with the attempts on each bench in
+`doc/attempts/` (`ramp_cpu_time.md`, `offset_cpu_time.md`, `recovery_cpu_time.md`,
+`model_cpu_time.md`, `short_benches_cpu_time.md`). Device evaluation of the extracted
+slices, 121 MOS each, takes over 90 % of every run.
 
 ### Open items
 
-The slice's memory of the previous sample is the main open item. Putting both bodies of
-every bottom-plate gate on its driven side brought the shift at ss_cold from 55 mV to
-11.2 mV, and the new p1b and the clock generator's wire loads took it to 13.2 mV. What is
-left comes from the input gate in mid-range and the common mode of the top plates
-(`doc/attempts/recovery_shift.md`). Both tap rows carry three attempts each and are held as
-out of reach (`doc/attempts/ladder_tap_error.md`, `doc/attempts/ladder_sample_error.md`).
+The slice's memory of the previous sample is the main open item. The bootstrapped input
+gates brought the middle of the range from 13.2 mV to 1.95 mV at ss_cold, and the low end now
+sets the row at 5.37 mV (ss_cold) and 5.86 mV (ss_hot) against 3.1 mV: the line opens the
+input gate about 0.4 ns into p1 at ss_cold, and the bottom plate of a low input floats
+meanwhile (`doc/attempts/recovery_shift.md`, attempts 6 to 10). Both tap rows carry three
+attempts each and are held as out of reach (`doc/attempts/ladder_tap_error.md`,
+`doc/attempts/ladder_sample_error.md`); the sample error rose by about 3 mV with the
+bootstrap, which has not been taken apart yet. The CI run failed on the ladder fault's model
+rerun and is over its time and CPU budget (`signoff/pending`).
 
 The error-and-noise model (`doc/model.md`) takes its parameters from block runs that the
-`model` bench makes at each corner and mismatch sample: 32 slices in four decks of eight
-for offset, gain to the latch, memory of a full-scale previous sample and decision time,
-eight ladder instances, the ladder with its fifteen slices for the kick at the sampling
-instant and the held sine's gain and lag, and the preamp's `.noise`, whose comparator
-noise is an estimate. Its yield is 100 % in both mismatch samples at ss_cold and ss_hot,
-and 98.59 to 100 % at every other corner. Its near-Nyquist SNDR reads 23.24 to 25.24 dB over
-the ten runs, under the stretch row's 23.5 dB in both samples at ss_cold and in one at
-ff_hot. At ss_cold the slices keep 3.3 to 3.4 % of a previous sample's distance from the
-tap, and a decision needs more than 0.24 to 0.44 mV to finish within the latch window.
+`model` bench makes at each corner and mismatch sample: 32 slices in four decks of eight,
+each slice with its own input line, for offset, gain to the latch, memory of a full-scale
+previous sample and decision time, eight ladder instances, the ladder with its fifteen
+slices and the bootstrap for the kick at the sampling instant and the held sine's gain and
+lag as functions of the input level, and the preamp's `.noise`, whose comparator noise is an
+estimate. Its yield is 100 % in all four runs at ss_cold and ss_hot and 99.97 to 100 % at
+every other corner. Its near-Nyquist SNDR reads 23.97 to 25.42 dB over the ten runs. At
+ss_cold the slices keep 0.52 to 0.57 % of a previous sample's distance from the tap, against
+3.3 to 3.4 % before the bootstrap, and the held sine's gain is 0.93 at 0.6 V and 0.91 to
+0.96 over the range.
 
 The datasheet (`doc/datasheet.md`) carries the same run's figures and the plots.
 
 `make crossings` ran each block's shortest bench once, outside CI, at eight corners that
 cross the specification's ranges, with the drawn slice extracted (`doc/runs/crossings.md`,
-commit 943cf7f, the clock generator of the CI run above). Every bench ran at all eight
-crossings, `slice_decision` reading 0.618 ns at fs 1.08 V -40 C. The recovery shift read
-7.81 mV with ss MOS and bcs passives at 1.08 V -40 C, and both tap rows missed at every
-crossing (22.4 to 33.1 mV after p2, 1.23 to 5.51 mV at the sampling instant). Every other
-row held, `clkgen_timing` among them with a lead of 64.5 to 132.3 ps.
+CROSSINGS_SUMMARY).
 
 ## Ports
 
