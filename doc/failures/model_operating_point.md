@@ -94,3 +94,18 @@ its transient ramp after gmin and source stepping failed (84 s at ss_cold sample
 load). The kick deck therefore runs `op` first and starts its transient with every node's
 guess at that point, without `noopiter`; the transient then needs no stepping. The earlier
 tries stay behind it in case `op` fails.
+
+## The ladder fault's rerun at ss_cold
+
+In the CI run of aba53cc the rerun of `model_yield` under the planted long ladder segment
+found no operating point for the kick deck at ss_cold sample 2 in any try: `op` from the
+guesses went to NaN on every node in gmin stepping after 567 s, and the four transient decks
+failed the same way, so the fault check had no value to judge and failed. The same deck with
+no guesses and Newton first (no `noopiter`) found a plain point in 11 s (taps in order around
+the long segment, 2 mA from avdd), and the transient from it ran through. On the normal decks
+of that run at tt, ss_cold and ff_cold (sample 1) the start without guesses found its point
+in 10 to 12 s, against 148 s from the guesses at ss_cold, with every tap, plate, bootstrap
+and preamp node within 0.1 mV of the guessed point; only the SR latches' outputs and the
+pull-down's middle node, which nothing holds in p1, came out differently. `op` now starts
+without guesses and keeps the guesses as its second try. No CI run has been made with it.
+
