@@ -106,6 +106,6 @@ the long segment, 2 mA from avdd), and the transient from it ran through. On the
 of that run at tt, ss_cold and ff_cold (sample 1) the start without guesses found its point
 in 10 to 12 s, against 148 s from the guesses at ss_cold, with every tap, plate, bootstrap
 and preamp node within 0.1 mV of the guessed point; only the SR latches' outputs and the
-pull-down's middle node, which nothing holds in p1, came out differently. `op` now starts
+pull-down's two inner nodes, which nothing holds firmly in p1 (85 and 31 mV apart at ss_cold), came out differently. `op` now starts
 without guesses and keeps the guesses as its second try. No CI run has been made with it.
 
