@@ -53,8 +53,9 @@ ladder fault found no operating point in the model's kick deck at ss_cold sample
 no value, so the fault check failed (`signoff/pending`, `ci_fault_ladder_segment_long`).
 Every row of that configuration that is not listed in `signoff/pending` held, and the other
 three planted faults were caught. `signoff/lofaz_slice.toml` ended SIGNOFF PASS. The commits
-after aba53cc give the model's kick deck a start without guesses when every start from them
-fails (a hand run of the failing deck found its point that way), update the documents and
+after aba53cc start the model's kick deck's operating point without guesses, Newton first,
+and keep the guesses as the second try (a hand run of the failing deck found its point that
+way in 11 s; `doc/failures/model_operating_point.md`), update the documents and
 `signoff/pending`, and add `doc/runs/crossings.md`; no whole CI run was made of them.
 
 In this run the nmos of the fifteen input gates is driven by the bootstrap in every bench
@@ -226,8 +227,16 @@ ss_cold the slices keep 0.52 to 0.57 % of a previous sample's distance from the 
 The datasheet (`doc/datasheet.md`) carries the same run's figures and the plots.
 
 `make crossings` ran each block's shortest bench once, outside CI, at eight corners that
-cross the specification's ranges, with the drawn slice extracted (`doc/runs/crossings.md`,
-CROSSINGS_SUMMARY).
+cross the specification's ranges, with the drawn slice extracted (`doc/runs/crossings.md`;
+the run started at 09:38 UTC from the design of aba53cc, and its header names 069c2f4, the
+commit at its end, which changes only the model, tests and documents; the script now reads
+the commit at the start). Every bench ran at all eight crossings, and every row held but
+the two tap rows, which missed at each (20.1 to 29.3 mV after p2, 4.38 to 8.39 mV at the
+sampling instant). The recovery shift read 0.24 to 1.71 mV, the worst with ss MOS and bcs
+passives at 1.08 V and -40 C; the input gate 0.096 to 0.214 kohm, the worst at that same
+crossing; the largest held oxide voltage 1.3233 V with ss MOS at 1.32 V and 85 C, printed as
+1.32 V (the oxide row is judged at ff_cold only); the non-overlap 131.8 ps and the lead 61.9
+to 131.8 ps.
 
 ## Ports
 
