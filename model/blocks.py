@@ -373,17 +373,17 @@ def from_point(folder, deck):
     """The deck with every node's starting guess at the operating point that `op` finds for it."""
     control = deck.index(".control")
     ask = ".control\nop\nprint all\n.endc\n.end\n"
-    # Without guesses and with Newton first, `op` found the point in 10 to 12 s at tt, ss_cold
-    # and ff_cold (CI run of aba53cc's decks, by hand), the same analog point as from the
-    # guesses, which took 148 s at ss_cold; with the planted long ladder segment at ss_cold
-    # (mismatch sample 2) every start from the guesses went to NaN in gmin stepping after
-    # 567 s, and this one found a plain point in 11 s. The guesses stay as the second try.
+    # From the guesses `op` took 9 to 16 s at ss_hot and 148 s at ss_cold in the CI run of
+    # aba53cc. With the planted long ladder segment at ss_cold (mismatch sample 2) it went to
+    # NaN in gmin stepping after 567 s, and the same deck without guesses, Newton first, found a
+    # plain point in 11 s, so that start is the second try. It is not the first: at ss_hot it
+    # was still in its transient ramp after 3.5 minutes on that run's normal decks (by hand).
     plain = [text for text in deck[:control].splitlines() if not text.startswith(".nodeset")]
     plain = [text.replace(".option reltol=1e-3 noopiter", ".option reltol=1e-3") for text in plain]
     try:
-        log = spice.run(folder, "kick_point_plain", "\n".join(plain) + "\n" + ask)
-    except spice.SimulationError:
         log = spice.run(folder, "kick_point", deck[:control] + ask)
+    except spice.SimulationError:
+        log = spice.run(folder, "kick_point_plain", "\n".join(plain) + "\n" + ask)
     values = [f"v({name})={float(value):.6g}" for name, value in
               re.findall(r"^([^\s#]+) = (\S+)$", log, re.MULTILINE)]
     if len(values) < 100:
@@ -396,8 +396,8 @@ def kick(corner, folder, nbias, point, line, guesses, alpha, memory):
     """Tap error less input error at the sampling instant, and the tracking of a sine."""
     # With the bootstrap the deck's own operating point at ss_cold failed in two tries of three
     # on both mismatch samples, each failure costing 100 to 150 s, while `op`, whose transient
-    # ramp gets there, found it in every case. So `op` runs first, from no guesses and then from
-    # the guesses (from_point), and the transient starts from its point. Should that fail, the deck is tried from the ladder runs' taps, then from the
+    # ramp gets there, found it in every case. So `op` runs first, from the guesses and then
+    # from none (from_point), and the transient starts from its point. Should that fail, the deck is tried from the ladder runs' taps, then from the
     # ideal taps, then with every Cp's outer plate at the input as p1 has it, then with KLU.
     plain = kick_deck(corner, nbias, point, line, guesses)
     tries = []

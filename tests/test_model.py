@@ -266,7 +266,7 @@ def test_kick_deck_starts_from_the_point_that_op_finds(monkeypatch):
 
     monkeypatch.setattr(spice, "run", fake_run)
     started = blocks.from_point(".", deck)
-    assert "op\nprint all" in ran["kick_point_plain"] and "tran" not in ran["kick_point_plain"]
+    assert "op\nprint all" in ran["kick_point"] and "tran" not in ran["kick_point"]
     assert "v(a)=1" not in started and "noopiter" not in started and "r1 a 0 1" in started
     assert "v(n149)=0.149" in started and "#" not in started and started.endswith(".control\ntran 1n 2n\n.endc\n.end\n")
     printed = "n1 = 0.5\nvavdd#branch = nan\n"
@@ -287,7 +287,7 @@ def test_first_deck_that_runs(monkeypatch):
         spice.first_that_runs(".", [("a", "bad"), ("c", "bad")])
 
 
-def test_kick_point_starts_without_guesses_and_falls_back_to_them(monkeypatch, tmp_path):
+def test_kick_point_falls_back_to_a_start_without_guesses(monkeypatch, tmp_path):
     decks = {}
     failing = set()
 
@@ -301,10 +301,10 @@ def test_kick_point_starts_without_guesses_and_falls_back_to_them(monkeypatch, t
     deck = ("title\n.option reltol=1e-3 noopiter\n.nodeset v(a)=1\nr1 a 0 1\n"
             ".control\ntran 1n 2n\n.endc\n.end\n")
     started = blocks.from_point(tmp_path, deck)
-    assert list(decks) == ["kick_point_plain"]
-    assert ".nodeset" not in decks["kick_point_plain"] and "noopiter" not in decks["kick_point_plain"]
+    assert list(decks) == ["kick_point"] and "v(a)=1" in decks["kick_point"]
     assert ".nodeset v(n0)=0" in started and "v(a)=1" not in started and "tran 1n 2n" in started
-    failing.add("kick_point_plain")
+    failing.add("kick_point")
     decks.clear()
     blocks.from_point(tmp_path, deck)
-    assert list(decks) == ["kick_point_plain", "kick_point"] and "v(a)=1" in decks["kick_point"]
+    assert list(decks) == ["kick_point", "kick_point_plain"]
+    assert ".nodeset" not in decks["kick_point_plain"] and "noopiter" not in decks["kick_point_plain"]

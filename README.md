@@ -53,9 +53,9 @@ ladder fault found no operating point in the model's kick deck at ss_cold sample
 no value, so the fault check failed (`signoff/pending`, `ci_fault_ladder_segment_long`).
 Every row of that configuration that is not listed in `signoff/pending` held, and the other
 three planted faults were caught. `signoff/lofaz_slice.toml` ended SIGNOFF PASS. The commits
-after aba53cc start the model's kick deck's operating point without guesses, Newton first,
-and keep the guesses as the second try (a hand run of the failing deck found its point that
-way in 11 s; `doc/failures/model_operating_point.md`), update the documents and
+after aba53cc let the model's kick deck fall back to an operating point without guesses,
+Newton first, when the one from the guesses fails (a hand run of the failing deck found its
+point that way in 11 s and ran through; `doc/failures/model_operating_point.md`), update the documents and
 `signoff/pending`, and add `doc/runs/crossings.md`; no whole CI run was made of them.
 
 In this run the nmos of the fifteen input gates is driven by the bootstrap in every bench

@@ -102,10 +102,11 @@ found no operating point for the kick deck at ss_cold sample 2 in any try: `op` 
 guesses went to NaN on every node in gmin stepping after 567 s, and the four transient decks
 failed the same way, so the fault check had no value to judge and failed. The same deck with
 no guesses and Newton first (no `noopiter`) found a plain point in 11 s (taps in order around
-the long segment, 2 mA from avdd), and the transient from it ran through. On the normal decks
-of that run at tt, ss_cold and ff_cold (sample 1) the start without guesses found its point
-in 10 to 12 s, against 148 s from the guesses at ss_cold, with every tap, plate, bootstrap
-and preamp node within 0.1 mV of the guessed point; only the SR latches' outputs and the
-pull-down's two inner nodes, which nothing holds firmly in p1 (85 and 31 mV apart at ss_cold), came out differently. `op` now starts
-without guesses and keeps the guesses as its second try. No CI run has been made with it.
-
+the long segment, 2 mA from avdd), and the transient from it ran through (by hand, through
+`model.blocks.from_point`). On that CI run's normal decks the start without guesses found its
+point in 10 to 16 s at tt, ss_cold, ff_cold and ff_hot, with every tap, plate, bootstrap and
+preamp node within 0.1 mV of the guessed point but the SR latches' outputs and the pull-down's
+two inner nodes, which nothing holds firmly in p1; at ss_hot it was still in its transient
+ramp after 3.5 minutes, where the guesses took 9 to 16 s, and under the fault at ss_hot it
+failed after 466 s where the guesses took 117 s. `op` therefore starts from the guesses and
+falls back to the start without them. No CI run has been made with it.
