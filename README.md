@@ -265,7 +265,7 @@ read.
 | `cir/lofaz_ladder.spice` | 16 rppd segments of 25 ohm |
 | `cir/lofaz_bias.spice` | nmos diode and the nbias line of the 15 tails |
 | `cir/lofaz_switch.spice` | transmission gate with half-size dummies; its nmos gate is a port of its own |
-| `cir/lofaz_bootstrap.spice` | the input gates' bootstrap: a 1.5 pF cap_cmim charged to avdd in p2 and put between vin and the line `bst` in p1, with its switches and a stacked pull-down |
+| `cir/lofaz_bootstrap.spice` | the input gates' bootstrap: a 1.8 pF cap_cmim charged to avdd in p2 and put between vin and the line `bst` in p1, with its switches and a stacked pull-down |
 | `cir/lofaz_preamp.spice` | resistively loaded nmos pair, 150 uA tail |
 | `cir/lofaz_latch.spice` | StrongARM latch and SR latch |
 | `cir/lofaz_slice.spice` | Cp, Cn, switches, replica gate, preamp and latch; drawn by `layout/lofaz_slice.py` |
