@@ -49,4 +49,15 @@ xmpd3 n p1r_n vss vss sg13_lv_nmos w=48u l=0.13u ng=1 ad=16.32p as=16.32p pd=96.
 * m is lifted from avdd as the line starts, so the line's first charge comes from the supply. Without
 * it, xmpd2's channel charge pulled m and the line 50 mV below vss at ff_cold.
 xmpre avdd on m vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+* WIRE LOADS (estimates, the block is not drawn)
+* p1r_n comes from the clock generator, which sits beside the bootstrap at the head of the
+* slice column, about 100 um of Metal2; p1e's own route is the top netlist's 90 fF. The
+* internal logic nets carry 3 fF each, as the generator's do.
+cwp1r p1r_n vss 15f
+cwp1en p1en vss 3f
+cwon on vss 3f
+cwond ond vss 3f
+cwreset reset vss 3f
+cwc c vss 3f
 .ends
