@@ -397,8 +397,9 @@ def kick(corner, folder, nbias, point, line, guesses, alpha, memory):
     # With the bootstrap the deck's own operating point at ss_cold failed in two tries of three
     # on both mismatch samples, each failure costing 100 to 150 s, while `op`, whose transient
     # ramp gets there, found it in every case. So `op` runs first, from the guesses and then
-    # from none (from_point), and the transient starts from its point. Should that fail, the deck is tried from the ladder runs' taps, then from the
-    # ideal taps, then with every Cp's outer plate at the input as p1 has it, then with KLU.
+    # from none (from_point), and the transient starts from its point. Should that fail, the
+    # deck is tried from the ladder runs' taps, then from the ideal taps, then with every Cp's
+    # outer plate at the input as p1 has it, then with KLU.
     plain = kick_deck(corner, nbias, point, line, guesses)
     tries = []
     try:
