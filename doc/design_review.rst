@@ -277,8 +277,8 @@ columns.
        1.3223 V at ff_cold. In ``slice_recovery`` (extracted slice, 4be51bd) the ref8 shifts
        fell to 1.95 mV at ss_cold and 0.98 mV at ss_hot, with an xp part under 0.4 mV; the
        low end of the range now sets the row, at 5.37 and 5.86 mV, since the line opens the
-       gate about 0.4 ns into p1 at ss_cold. Attempts 6 to 10 are in
-       ``doc/attempts/recovery_shift.md``; the row stays unmet and listed. The model's held
+       gate about 0.4 ns into p1 at ss_cold. Attempts 6 to 9 and the 1.8 pF capacitor's side
+       effect are in ``doc/attempts/recovery_shift.md``; the row stays unmet and listed. The model's held
        sine at ss_cold reads a gain of 0.93 at 0.6 V, 0.91 to 0.96 over the range (``model``,
        extracted slice, CI run of aba53cc). In that run ``input_gate_resistance`` read 0.090
        to 0.179 kohm and ``bootstrap_oxide`` 1.3223 V, and the fault was caught at 1.77 V.
@@ -292,7 +292,7 @@ columns.
      - Serious, not built
      - Not built. The split of the recovery shift shows the top plates' part at the low end
        coming from the late line, not from the auto-zero level's decay, so the restore would
-       not answer what is left (``doc/attempts/recovery_shift.md``, attempts 8 and 10).
+       not answer what is left (``doc/attempts/recovery_shift.md``, attempt 8, and its side effect of the 1.8 pF capacitor).
      - None; the row it would gain stays in ``signoff/pending``
    * - G3
      - A resistive share of the tail cannot give the loop the common-mode gain of 1.64 that

@@ -206,7 +206,7 @@ The slice's memory of the previous sample is the main open item. The bootstrappe
 gates brought the middle of the range from 13.2 mV to 1.95 mV at ss_cold, and the low end now
 sets the row at 5.37 mV (ss_cold) and 5.86 mV (ss_hot) against 3.1 mV: the line opens the
 input gate about 0.4 ns into p1 at ss_cold, and the bottom plate of a low input floats
-meanwhile (`doc/attempts/recovery_shift.md`, attempts 6 to 10). Both tap rows carry three
+meanwhile (`doc/attempts/recovery_shift.md`, attempts 6 to 9 and the 1.8 pF capacitor's side effect). Both tap rows carry three
 attempts each and are held as out of reach (`doc/attempts/ladder_tap_error.md`,
 `doc/attempts/ladder_sample_error.md`); the sample error rose by about 3 mV with the
 bootstrap, which has not been taken apart yet. The CI run failed on the ladder fault's model

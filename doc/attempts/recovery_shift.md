@@ -230,8 +230,11 @@ range got what the review expected. The low end did not: the line still reached 
 
 ## Attempt 8: the line starts from the p1e request
 
-Predicted: no figure was written down before this run. The change moves the line's start by
-the request's lead over p1e, 58 ps at ff_cold to 132 ps at ss_cold (`clkgen_timing`).
+Predicted for the first run: nothing beyond the direction, a line that starts earlier by the
+request's lead over p1e, 58 ps at ff_cold to 132 ps at ss_cold (`clkgen_timing`); no figure
+of the shift was written down. That run is therefore shown as a measurement only. Its
+fixture was then found wrong, and the run that counts for this attempt, with the mended
+fixture, has its figure predicted below beside the measurement.
 
 The clock generator exports the complement of its p1e request, p1r_n, and the line's
 pull-down becomes a stack of three, the lowest on p1r_n, so the pull-down lets go before p1e
@@ -307,12 +310,14 @@ and junction capacitance to c and to the line, and the line's first charge, with
 plate floating or held, is set by the top-plate pmos and the line's 0.45 pF together. None
 was kept; the block stays as in fe9d1b5.
 
-## Attempt 10: boost capacitor 1.8 pF
+## Side effect of the 1.8 pF boost capacitor (not an attempt on this row)
 
 The boost capacitor went from 1.5 to 1.8 pF for the input gate's resistance at the crossing
 with ss MOS, 1.08 V, -40 C and bcs passives, where `bootstrap_line` read 0.269 kohm against
-0.25 kohm (0.214 kohm with 1.8 pF). No figure was predicted for this row before the run; a
-higher line level was expected to open the gate of a low input a little earlier.
+0.25 kohm. With about 0.4 pF on the line, the line's drive grows by about 0.12 V per pF of
+boost capacitor, which predicted about 0.23 kohm there; the run read 0.214 kohm. No figure was
+predicted for this row, so what follows is a measurement of a change made for another row,
+and it is not counted among the attempts on this one.
 `signoff sim signoff/lofaz.toml slice_recovery --corner C` on 4be51bd, extracted slice:
 
 | Corner | Stepped slice | Shift | xp lagging vin | Tap side | Top plates | Sum of parts |
@@ -336,8 +341,9 @@ With the mended fixture and the 1.8 pF capacitor the row reads 5.37 mV at ss_col
 4.15 mV before the bootstrap. The middle of the range, which set the row before, now reads
 1.95 and 0.98 mV. What is left is the start of the line in p1 at low inputs: the input gate
 opens about 0.4 ns into p1 at ss_cold, and the top plates carry the return of the bottom
-plate that floated meanwhile. Four attempts with the bootstrap (7 to 10) are recorded, so the
-row stays in `signoff/pending` as unmet with its best figure. The next lever would be a line
+plate that floated meanwhile. Three attempts on this row with the bootstrap (7 to 9) are recorded, with the 1.8 pF
+capacitor's side effect beside them, so the row stays in `signoff/pending` as unmet with its
+best figure. The next lever would be a line
 that starts at the supply as p1 rises (a clocked pull-up from avdd, with its well on the line
 so that it stays off once the line is boosted past the supply), which needs its own oxide
 check at ff_cold.
