@@ -209,7 +209,10 @@ input gate about 0.4 ns into p1 at ss_cold, and the bottom plate of a low input 
 meanwhile (`doc/attempts/recovery_shift.md`, attempts 6 to 9 and the 1.8 pF capacitor's side effect). Both tap rows carry three
 attempts each and are held as out of reach (`doc/attempts/ladder_tap_error.md`,
 `doc/attempts/ladder_sample_error.md`); the sample error rose by about 3 mV with the
-bootstrap, which has not been taken apart yet. The CI run failed on the ladder fault's model
+bootstrap, which has not been taken apart yet. The same late opening shows in the whole
+circuit: in the agreement's sine at ss_cold vin is kicked up by as much as 60 mV about 0.6 ns
+into p1 and is still 13.9 mV above its source at a sampling instant near the trough, an error
+that the model carries through its kick term (`doc/attempts/recovery_shift.md`, end). The CI run failed on the ladder fault's model
 rerun and is over its time and CPU budget (`signoff/pending`).
 
 The error-and-noise model (`doc/model.md`) takes its parameters from block runs that the

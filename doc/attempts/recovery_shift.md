@@ -347,3 +347,13 @@ best figure. The next lever would be a line
 that starts at the supply as p1 rises (a clocked pull-up from avdd, with its well on the line
 so that it stays off once the line is boosted past the supply), which needs its own oxide
 check at ff_cold.
+
+The same late opening shows in the whole circuit. In the agreement's 64-sample sine at ss_cold
+(CI run of aba53cc, extracted slice, record `sine.dat`, read for vin and the source before its
+50 ohm), vin rises by up to 60 mV against the source about 0.6 ns into p1, when the line opens
+the fifteen input gates and the bottom plates come back from their taps, and near the sine's
+trough, where the source barely moves, vin is still 13.9 mV above it at the sampling instant.
+The model carries that error through its kick term k_k(x), read from the kick deck with the
+same bootstrap, and the agreement's gap there is 0.08 dB. The line itself is not saved in the
+whole-circuit runs, so this was read from vin only.
+
