@@ -55,8 +55,11 @@ Every row of that configuration that is not listed in `signoff/pending` held, an
 three planted faults were caught. `signoff/lofaz_slice.toml` ended SIGNOFF PASS. The commits
 after aba53cc let the model's kick deck fall back to an operating point without guesses,
 Newton first, when the one from the guesses fails (a hand run of the failing deck found its
-point that way in 11 s and ran through; `doc/failures/model_operating_point.md`), update the documents and
-`signoff/pending`, and add `doc/runs/crossings.md`; no whole CI run was made of them.
+point that way in 11 s and ran through; `doc/failures/model_operating_point.md`), add wire loads to the
+bootstrap (15 fF on p1r_n and 3 fF on each internal logic net; `bootstrap_line` and
+`clkgen_timing` at ss_cold and ff_cold still hold every row with them, `signoff sim`), update
+the documents and `signoff/pending`, and add `doc/runs/crossings.md`; no whole CI run was
+made of them.
 
 In this run the nmos of the fifteen input gates is driven by the bootstrap in every bench
 that holds a slice and in the macro, the model reads the held sine's gain and lag as
