@@ -151,7 +151,12 @@ run named above; the layout picture by `make picture`.
   where the encoder is on transistors.
 - The model's yield takes the DNL and INL of a slow ramp from the thresholds alone; its sine
   takes the held sine's gain and lag from 121 MHz, as quadratic functions of the input level.
-- The input gates' bootstrap is schematic with an estimated 90 fF of line wire; its share of
+- The input gates' bootstrap is schematic with estimated wire loads (90 fF of line, 15 fF on
+  p1r_n, 3 fF on each internal logic net, added after the CI run named above); its share of
   the power is not split out.
+- Benches that hold more bootstraps than the macro's one feed the extra ones from ideal copies
+  of the generator's p1e and p1r_n (six in `slice_recovery`, seven in each of the model's
+  slice decks), and the model's decks hold each line at avdd through an ideal switch until
+  0.35 ns, for the operating point only.
 - Longer sweeps run outside CI are named with their records: `make crossings`
   (`doc/runs/crossings.md`) and `make corners`.
