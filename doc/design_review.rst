@@ -374,3 +374,9 @@ columns.
        10 mV as 1.32 V, and the largest peak 1.435 V (schematic, fe9d1b5).
      - Own row ``bootstrap_oxide``; planted fault ``pulldown_single`` (the pull-down without
        its upper device, caught at 1.71 V in ``signoff sim`` at ff_cold on a patched copy)
+   * - N4
+     - At ss_cold and ss_hot a sample after a step between the middles of codes 0, 8 and 15
+       can read one code off in the whole circuit.
+     - Serious, open
+     - None; stated in the datasheet.
+     - No bench

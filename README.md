@@ -215,8 +215,11 @@ attempts each and are held as out of reach (`doc/attempts/ladder_tap_error.md`,
 bootstrap, which has not been taken apart yet. The same late opening shows in the whole
 circuit: in the agreement's sine at ss_cold vin is kicked up by as much as 60 mV about 0.6 ns
 into p1 and is still 13.9 mV above its source at a sampling instant near the trough, an error
-that the model carries through its kick term (`doc/attempts/recovery_shift.md`, end). The CI run failed on the ladder fault's model
-rerun and is over its time and CPU budget (`signoff/pending`).
+that the model carries through its kick term (`doc/attempts/recovery_shift.md`, end). After a
+step between the middles of codes 0, 8 and 15 the whole circuit can read one code off at
+ss_cold and ss_hot (seen through 50 ohm, and through 5 ohm at ss_cold on falls from 15 to 8),
+which the slice row, with one slice on its own input line, does not show. The CI run failed
+on the ladder fault's model rerun and is over its time and CPU budget (`signoff/pending`).
 
 The error-and-noise model (`doc/model.md`) takes its parameters from block runs that the
 `model` bench makes at each corner and mismatch sample: 32 slices in four decks of eight,

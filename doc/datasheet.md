@@ -78,6 +78,12 @@ common mode at the preamp) and at the sampling instant (5.4 to 7.4 mV against 1 
 held as out of reach after three attempts each, the CI time, and the ladder fault's model
 rerun that gave no value.
 
+In the whole circuit at ss_cold and ss_hot, a sample that follows a step between the middles
+of codes 0, 8 and 15 can read one code off. Runs of `lofaz_adc` outside the benches, with the
+extracted slices and the encoder on transistors, showed this with vin driven through 50 ohm,
+and through 5 ohm on the falls from code 15 to code 8 at ss_cold. The threshold-shift row
+does not show it, because `slice_recovery` holds one slice on its own input line.
+
 ## Power by supply
 
 Average power over 16 clock periods of a 31/64 fs full-scale sine at 250 MS/s, counted from
