@@ -24,14 +24,28 @@ estimated wire loads.
 
 ## Timing
 
-| Event | Time |
-|---|---|
-| Sampling instant (p1e falling) | 0.22 ns after clk falls (tt) |
-| p1e falling ahead of p1 falling | 57.9 ps (ff_cold) to 131.7 ps (ss_cold) |
-| Bootstrapped line falling after p1e falls | starts 72 ps (ff_cold) to 191 ps (ss_cold) after, and ends 117 to 314 ps before p2 rises |
-| p1b rising after p1e falling | 150 ps (tt), so the input gates open after the sampling instant |
-| Latch clock lclk rising | 1.19 ns (tt), 1.76 ns (ss_cold), 0.80 ns (ff_cold) after clk falls |
-| Code out | changes on each falling clk edge (eclk rising); read at the rising clk edge 2.5 periods after its sampling instant |
+Every time is from clk's crossing of half of dvdd to the phase's, read from the records of
+the whole sign-off run that `.ci/run` made on a clean clone of 8a4eb82 (the present design).
+The first two rows come from `adc_ramp`, the whole circuit with the extracted slices, the
+encoder in Icarus and clk driven through 50 ohm from a pulse with 50 ps edges, as the mean
+over 130 falling clk edges after reset. The sampling instant moves by less than 3 ps from
+edge to edge, and lclk by less than 20 ps. The other rows come from `clkgen_timing` and
+`bootstrap_line`, the generator and the bootstrap on schematic slice loads with clk from a
+kit sg13g2_buf_4 driven by a pulse with 50 ps edges.
+
+| Event | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| Sampling instant (p1e falling) after clk falls | 0.283 ns | 0.428 ns | 0.433 ns | 0.193 ns | 0.207 ns | `adc_ramp` |
+| Latch clock lclk rising after clk falls | 1.27 ns | 1.90 ns | 1.98 ns | 0.85 ns | 0.95 ns | `adc_ramp` |
+| p1e falling ahead of p1 falling | 85.5 ps | 132.0 ps | 131.7 ps | 57.9 ps | 61.6 ps | `clkgen_timing` |
+| p1b rising after p1e falling | 123 ps | 188 ps | 192 ps | 83 ps | 90 ps | `clkgen_timing` |
+| Bootstrapped line starting to fall after p1e falls | 114 ps | 194 ps | 182 ps | 73 ps | 73 ps | `bootstrap_line` |
+| Bootstrapped line below 0.6 V ahead of p2 reaching 0.6 V | 188 ps | 306 ps | 311 ps | 115 ps | 122 ps | `bootstrap_line` |
+
+p1b rises after the sampling instant, so the input gates open after it. The code changes on
+each falling clk edge (eclk rising) and is read at the rising clk edge 2.5 periods after its
+sampling instant. The bootstrapped line's rows are the earliest fall and the shortest gap
+over six input levels from 0.35 to 0.85 V.
 
 rst_n must be held low for at least two clk periods after clk starts and released a quarter
 period away from a falling clk edge. The first code to use is the one read at the fifth
