@@ -152,6 +152,16 @@ def test_tracking_fit_returns_planted_gain_and_lag_as_functions_of_the_level():
     assert flat["track_level_rms"] < 5e-4 and flat["track_fit_rms"] < 5e-4
 
 
+def test_tracking_leaves_the_first_sine_sample_out_of_the_fit():
+    in_phase, quadrature = np.array([0.9, 0.04, -0.02]), np.array([0.3, 0.08, 0.01])
+    samples, alpha, memory = planted_track(in_phase, quadrature)
+    samples["bottom"][len(blocks.KICK_INSTANTS)] += 0.009      # the sine's start, 9 mV off
+    found = blocks.tracking(samples, alpha, memory)
+    assert found["track_in_phase"] == pytest.approx(in_phase, abs=2e-3)
+    assert found["track_quadrature"] == pytest.approx(quadrature, abs=2e-3)
+    assert found["track_fit_rms"] < 5e-4
+
+
 def test_tracking_refuses_a_charge_that_does_not_follow_the_input():
     samples, alpha, memory = planted_track(np.array([1.0, 0, 0]), np.zeros(3))
     samples["bottom"][1] = samples["bottom"][0] - 0.1

@@ -94,9 +94,13 @@ input gates' bootstrap).
 
 ## Held sine
 
-The kick deck's last 32 cycles sample a 121 MHz sine (31/64 of the clock) of 0.24 V around
-0.6 V, every other one of its 64 phases, so that both slopes are seen at every level. At each
-sampling instant the deck reads every slice's plates. Slice k stores
+The kick deck's last 24 cycles sample a 121 MHz sine (31/64 of the clock) of 0.24 V around
+0.6 V. The first of them comes 3 ns after the sine starts and sat 2 to 9 mV off the fit through
+the others in the CI run of 8a4eb82, so it is read but not fitted. The other 23 hold 23 of the
+sine's 64 phases, 50 to 174 and 236 to 349 degrees, so both slopes are seen near the peaks
+only. Until the commit after 8a4eb82 the deck sampled 32 cycles, every other phase, and fitted
+all of them (`doc/attempts/model_cpu_time.md`, attempt 3). At each sampling instant the deck
+reads every slice's plates. Slice k stores
 
     (xp - xn) - (gp - gn)/alpha + m (x[n-1] - T_k)
 

@@ -124,3 +124,56 @@ point, and a kick deck that misses its first try still costs about 150 s. Four d
 eight slices take two thirds of a run, each slice is the extracted one with its 121 MOS
 (one for each finger), and device evaluation is over 90 % of every deck, so the remaining
 levers are the ones above, each of which moves the figures.
+
+## Attempt 3: 24 sine samples in the kick deck, the first left out of the fit
+
+Since the bootstrap the kick deck samples a sine for the held sine's gain and lag as functions
+of the level, and in the CI run of 8a4eb82 (clean clone, 8 cores) a model run took 17 to 30
+minutes: the four slice decks 526 to 1119 s, the kick deck's transient 463 to 663 s (147 ns,
+32 sine samples), and its operating point 8 to 15 s but 181 to 194 s at ss_cold and under the
+ladder fault. That run's whole CI took 9667 s, and a landing run of the same design did not
+finish within CI's 7200 s.
+
+The first sine sample comes 3 ns after the sine and the step back to its centre start. In
+four runs of that CI run (sample 1 at tt, ss_cold, ss_hot and ff_cold) it sat 1.6 to 8.8 mV
+off a fit through the last 16 samples, where every other sample sat within 3.2 mV and most
+within 1 mV, and the fit through all 32 left 0.28 to 1.40 mV rms in the ten model runs.
+Refitted from the records of every model and agreement run (track.dat), with the sine's
+samples numbered from 1:
+
+| Sine samples fitted | Gain at 0.6 V, ss_cold sample 1, CI run / refit | Largest change of gain, of lag, over the range and the runs | Offset c, ss_cold sample 1 | Fit residual, rms, model runs |
+|---|---|---|---|---|
+| 1 to 16 (a 16-sample deck) | 0.9301 / 0.9318 | 0.0225, 2.15 degrees | 2.28 / 6.09 mV | 0.23 to 1.28 mV |
+| 2 to 24 (a 24-sample deck, the first left out) | 0.9301 / 0.9273 | 0.0071, 0.31 degrees | 2.28 / 2.21 mV | 0.13 to 0.55 mV |
+
+Sixteen samples see one slope at each level, and the offset and the lag move with that. The
+deck now samples 24 cycles of the sine and fits the last 23, which see both slopes near the
+peaks only.
+
+Predicted: a transient of 115 ns in place of 147 ns, about 78 % of the kick deck's time, so
+about 100 to 150 s less a run; the gain, lag and offset of the refit above for the same
+corner and sample (ss_cold sample 1: gain 0.9273, lag 23.26 degrees, offset 2.21 mV, fit
+0.55 mV; sample 2: 0.9258, 23.22 degrees, 2.37 mV, 0.47 mV); SNDR within a few hundredths of
+a dB.
+
+Measured with `signoff sim signoff/lofaz.toml model --corner ss_cold --samples 2` (the two
+runs side by side, little else on the machine):
+
+| | Sample 1, CI run of 8a4eb82 / attempt 3 | Sample 2, CI run / attempt 3 |
+|---|---|---|
+| Gain at 0.6 V | 0.9301 / 0.9273 | 0.9294 / 0.9258 |
+| Lag at 0.6 V | 23.20 / 23.26 degrees | 23.19 / 23.22 degrees |
+| Offset c | 2.28 / 2.21 mV | 2.42 / 2.37 mV |
+| Fit residual, rms | 1.32 / 0.55 mV | 1.26 / 0.47 mV |
+| Yield, SNDR | 100 %, 24.057 dB / 100 %, 24.071 dB | 100 %, 23.942 dB / 100 %, 23.977 dB |
+| Kick deck's transient | 490 / 467 s | 546 / 454 s |
+| Slice decks | 535 / 665 s | 689 / 754 s |
+
+The held sine's figures are those of the refit. The transient took 5 and 17 % less time,
+not the 22 % of its span: the two runs had different loads, and the slice decks, which did not
+change, took 24 and 9 % longer in this run than in the CI run, so the machine's speed moved by more
+than the saving. The span is what the change fixes; the time of a CI run tells the rest.
+
+The ladder fault is now judged on the typical corner's yield (`model_yield_typical`), whose
+pair of runs signoff reruns in one round on the fault's share of the cores, where the slow
+corners' four runs took two (41.7 minutes in the CI run of 8a4eb82).
