@@ -351,8 +351,9 @@ columns.
        cores did not finish together.
      - Minor, held
      - signoff starts the runs in the order of the rows, the locked rows first, and plants
-       the faults after every row has run, so the order cannot be changed from the
-       project's files. The long runs were shortened instead.
+       the faults after every row has run, so only the own rows' order can be changed from
+       the project's files: the agreement at ss_cold now leads them. The long runs were
+       shortened too.
      - The run times that ``.ci/run`` prints
    * - N2
      - Any XSPICE device forces trtol to 1, and a co-simulator that fails to start only

@@ -46,24 +46,16 @@ ladder (`doc/layout.md`).
 ## Results
 
 The figures below come from the whole sign-off run that `.ci/run` made on a clean clone of
-commit aba53cc on 2026-12-26, with an empty HOME, on 8 cores; `make crossings` shared the
-machine for its last 40 minutes. It took 117 minutes (7022 s) and **exited 1**:
-`signoff/lofaz.toml` ended SIGNOFF FAIL, because the rerun of `model_yield` under the planted
-ladder fault found no operating point in the model's kick deck at ss_cold sample 2 and gave
-no value, so the fault check failed (`signoff/pending`, `ci_fault_ladder_segment_long`).
-Every row of that configuration that is not listed in `signoff/pending` held, and the other
-three planted faults were caught. `signoff/lofaz_slice.toml` ended SIGNOFF PASS. The commits
-after aba53cc let the model's kick deck fall back to an operating point without guesses,
-Newton first, when the one from the guesses fails (a hand run of the failing deck found its
-point that way in 11 s and ran through; `doc/failures/model_operating_point.md`), add wire loads to the
-bootstrap (15 fF on p1r_n and 3 fF on each internal logic net; `bootstrap_line` and
-`clkgen_timing` at ss_cold and ff_cold still hold every row with them, `signoff sim`), update
-the documents and `signoff/pending`, and add `doc/runs/crossings.md`; no whole CI run was
-made of them.
+commit b7fd275 on 2026-12-27, with an empty HOME, on 8 cores, with nothing else running. It
+took 115 minutes (6900 s) and exited 0: `signoff/lofaz.toml` ended SIGNOFF OPEN, with every
+failed row listed in `signoff/pending`, and `signoff/lofaz_slice.toml` ended SIGNOFF PASS. All
+four planted faults of the macro and the slice's layout fault were caught. The commits after
+b7fd275 change only documents.
 
 In this run the nmos of the fifteen input gates is driven by the bootstrap in every bench
 that holds a slice and in the macro, the model reads the held sine's gain and lag as
-functions of the input level, and the agreement runs at ss_cold as well as tt.
+functions of the input level from 24 samples of a sine, and the agreement runs at ss_cold as
+well as tt.
 
 The Source column says what was simulated: "extracted" is the drawn slice extracted by
 Magic (capacitance only) with the other blocks on the schematic, "schematic" has no slice in
@@ -74,18 +66,18 @@ slice.
 
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| Residual offset sigma (`offset_sigma`), 30 mismatch samples | at most 5 mV | 1.68 mV; 1.84 mV | ss_cold; ss_hot | extracted |
-| Latch decision time, 7.8 mV at the slice input (`decision_time`) | at most 1.6 ns | 0.897 ns (worst) | ss_cold | extracted |
+| Residual offset sigma (`offset_sigma`), 30 mismatch samples | at most 5 mV | 1.68 mV; 1.85 mV | ss_cold; ss_hot | extracted |
+| Latch decision time, 7.8 mV at the slice input (`decision_time`) | at most 1.6 ns | 0.898 ns (worst) | ss_cold | extracted |
 | Auto-zero loop phase margin (`preamp_phase_margin`) | at least 60 deg | 96.7 deg (worst) | ff_cold | schematic |
 | Max \|DNL\| on the 128-sample ramp (`dnl_typical`) | at most 0.5 LSB | 0.075 LSB | tt | extracted |
 | Codes present on the ramp (`codes_present`) | 16 | 16 | every corner | extracted |
 | Falling code steps on the ramp (`code_reversals`) | 0 | 0 | every corner | extracted |
-| Power (`power`, read from `adc_power`) | at most 8 mW | 6.81 mW | tt | extracted |
+| Power (`power`, read from `adc_power`) | at most 8 mW | 6.82 mW | tt | extracted |
 | Codes present at 350 MS/s (`codes_present_350`, stretch) | 16 | 16 | tt | extracted |
 | Encoder bench failures (`encoder_bench`) | 0 | 0 of 32,788 vectors | Icarus, RTL and gates | logic |
 | Unknown encoder outputs after reset (`encoder_reset`) | 0 | 0 | Icarus, RTL and gates | logic |
 | Model yield, 10,000 trials, max \|DNL\| and \|INL\| within 0.75 LSB (`model_yield`), 2 samples | at least 95 % | 100 % in all four runs | ss_cold; ss_hot | model |
-| Model SNDR near Nyquist (`model_sndr_nyquist`, stretch), 2 samples | at least 23.5 dB | 23.97 dB (worst, ss_hot sample 1) to 25.42 dB, met in all ten runs | every corner | model |
+| Model SNDR near Nyquist (`model_sndr_nyquist`, stretch), 2 samples | at least 23.5 dB | 23.96 dB (worst, ss_hot sample 1) to 25.42 dB, met in all ten runs | every corner | model |
 | Model against transistors, 64-sample sine (`model_agreement`) | at most 1.5 dB | 0.65 dB (transistors 24.77 dB, model 25.42 dB) | tt | model; extracted |
 | Encoder setup slack, routed (`encoder_setup_slack`) | at least 0 ns | 0.381 ns (slow) | slow and fast, 5 % derate | logic, routed |
 | Encoder hold slack, routed (`encoder_hold_slack`) | at least 0 ns | 0.118 ns (fast) | slow and fast, 5 % derate | logic, routed |
@@ -106,23 +98,24 @@ The project's own rows on the macro:
 
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| Threshold shift after a full-scale step (`recovery_shift`) | at most 3.1 mV | 0.49, 5.37, 5.86, 0.24, 0.24 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot (unmet at ss_cold and ss_hot) | extracted |
-| Tap error 0.5 ns after p2 (`ladder_tap_error`) | at most 1 mV | 17.8 to 33.4 mV | every corner (unmet, out of reach) | extracted |
-| Tap error at the sampling instant (`ladder_sample_error`) | at most 1 mV | 5.36 to 7.43 mV | every corner (unmet, out of reach) | extracted |
+| Threshold shift after a full-scale step (`recovery_shift`) | at most 3.1 mV | 0.49, 5.86, 5.86, 0.24, 0.24 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot (unmet at ss_cold and ss_hot) | extracted |
+| Tap error 0.5 ns after p2 (`ladder_tap_error`) | at most 1 mV | 17.8 to 33.5 mV | every corner (unmet, out of reach) | extracted |
+| Tap error at the sampling instant (`ladder_sample_error`) | at most 1 mV | 5.31 to 7.51 mV | every corner (unmet, out of reach) | extracted |
 | Repeated inputs of the offset search that decide differently (`offset_search_repeat`) | 0 | 0 in 60 samples | ss_cold, ss_hot | extracted |
 | Latch alone, 23 mV through 3.5 kohm at the preamp's common mode (`latch_decision_budget`) | at most 0.8 ns | 0.783 ns | ss_cold | schematic |
-| Non-overlap of the input and reference gates and the bootstrapped line, every device pair, generator on its real load (`clock_nonoverlap`) | at least 100 ps | 125.3 ps | ff_cold | schematic |
-| p1e falling ahead of p1 (`sampling_edge_lead_min`, `_max`) | 50 to 150 ps | 57.9 to 131.7 ps | ff_cold to ss_cold | schematic |
-| Input gate resistance at the sampling instant, 0.35 to 0.85 V (`input_gate_resistance`) | at most 0.25 kohm | 0.090 to 0.179 kohm | ff_cold to ss_cold | schematic |
-| Largest oxide voltage of the bootstrap and a slice's bottom-plate gates held for 200 ps (`bootstrap_oxide`) | at most 1.32 V | 1.32 V (1.3223 V before rounding to 10 mV; peak 1.445 V) | ff_cold | schematic |
+| Non-overlap of the input and reference gates and the bootstrapped line, every device pair, generator on its real load (`clock_nonoverlap`) | at least 100 ps | 124.0 ps | ff_cold | schematic |
+| p1e falling ahead of p1 (`sampling_edge_lead_min`, `_max`) | 50 to 150 ps | 57.9 to 132.0 ps | ff_cold to ss_cold | schematic |
+| Input gate resistance at the sampling instant, 0.35 to 0.85 V (`input_gate_resistance`) | at most 0.25 kohm | 0.090 to 0.176 kohm | ff_cold to ss_cold | schematic |
+| Largest oxide voltage of the bootstrap and a slice's bottom-plate gates held for 200 ps (`bootstrap_oxide`) | at most 1.32 V | 1.32 V (1.3223 V before rounding to 10 mV; peak 1.431 V) | ff_cold | schematic |
 | Latch window in the whole circuit (`ramp_latch_window`) | at least 0.8 ns | 0.942 ns | ss_hot | extracted |
-| Setup of a thermometer bit at its capture flop (`capture_setup`) | at least 0.21 ns | 0.962 ns | ss_hot | extracted, encoder in Icarus |
-| Hold of a thermometer bit at its capture flop (`capture_hold`) | at least -0.03 ns | 1.080 ns | ff_cold | extracted, encoder in Icarus |
-| Model against transistors at the slow cold corner (`model_agreement_ss_cold`) | at most 1.5 dB | 0.08 dB (transistors 24.23 dB, model 24.15 dB) | ss_cold | model; extracted |
-| Planted clock fault (`p1_request_undersized`) | caught | caught by `sampling_edge_lead_max`: 167.4 ps | ss_cold | schematic |
+| Setup of a thermometer bit at its capture flop (`capture_setup`) | at least 0.21 ns | 0.882 ns | ss_hot | extracted, encoder in Icarus |
+| Hold of a thermometer bit at its capture flop (`capture_hold`) | at least -0.03 ns | 1.083 ns | ff_cold | extracted, encoder in Icarus |
+| Model against transistors at the slow cold corner (`model_agreement_ss_cold`) | at most 1.5 dB | 0.20 dB (transistors 24.23 dB, model 24.04 dB) | ss_cold | model; extracted |
+| Model yield at typical (`model_yield_typical`), 2 samples | at least 95 % | 100 % in both runs | tt | model |
+| Planted clock fault (`p1_request_undersized`) | caught | caught by `sampling_edge_lead_max`: 167.6 ps | ss_cold | schematic |
 | Planted encoder fault (`padding_swapped`) | caught | caught by `encoder_bench`: 32,772 failures | | logic |
 | Planted bootstrap fault (`pulldown_single`) | caught | caught by `bootstrap_oxide`: 1.77 V | ff_cold | schematic |
-| Planted ladder fault (`ladder_segment_long`) | caught | **not judged**: one of its four model runs gave no value (ss_cold sample 2) | ss_cold, ss_hot | model |
+| Planted ladder fault (`ladder_segment_long`) | caught | caught by `model_yield_typical`: 0 % in both runs | tt | model |
 
 The oxide row reads its figure to 10 mV. The 2.3 mV above the supply comes from the
 top-plate pmos, whose gate sits at avdd while the line, held by its pull-down in p2, sits up
@@ -132,10 +125,10 @@ any bit that changes after the edge, and a change just ahead of it counts agains
 
 Other figures of the same run: INL of 0.07 to 0.23 LSB and DNL of at most 0.15 LSB on the
 ramp at every corner at 250 MS/s (0.15 and 0.18 LSB at 350 MS/s, where the latch window is
-0.75 ns), and A alpha of 1.56 to 2.30 in `slice_decision`. The generator and its phase lines
-take 1.43 to 2.39 mW over the corners in `clkgen_timing`. `bootstrap_line` reads the line's
-fall starting 72 ps (ff_cold) to 191 ps (ss_cold) after the sampling instant and ending 117
-to 314 ps before p2 rises.
+0.75 ns), and A alpha of 1.51 to 2.30 in `slice_decision`. The generator and its phase lines
+take 1.44 to 2.40 mW over the corners in `clkgen_timing`. `bootstrap_line` reads the line's
+fall starting 73 ps (ff_cold) to 194 ps (ss_cold) after the sampling instant and ending 115
+to 311 ps before p2 rises.
 
 ### Power by supply
 
@@ -146,12 +139,12 @@ reset, and takes V times I of every bench source (same run):
 | Supply | What it feeds | Power |
 |---|---|---|
 | avdd | fifteen slices (preamps, latches), the bias block and its 20 uA, and the input gates' bootstrap | 3.80 mW |
-| dvdd | clock generator, phase lines, the bootstrap's clocks and the encoder | 2.38 mW |
+| dvdd | clock generator, phase lines, the bootstrap's clocks and the encoder | 2.39 mW |
 | vrefp, vrefn | ladder | 0.63 mW |
-| all | | 6.81 mW |
+| all | | 6.82 mW |
 
 Against the CI run of 4040170 (6.48 mW, before the bootstrap) avdd rose by 0.27 mW and dvdd
-by 0.06 mW; the bootstrap's own share is not split out by the bench. The ramps give no
+by 0.07 mW; the bootstrap's own share is not split out by the bench. The ramps give no
 total, since the encoder in Icarus draws no dvdd current there.
 
 ### Run time
@@ -162,52 +155,61 @@ wrote. In the run above:
 
 | Bench | Runs (of them in faults) | Core minutes | Longest run, minutes |
 |---|---|---|---|
-| model | 14 (4) | 213.3 | 24.1 |
-| adc_ramp | 6 (0) | 136.5 | 24.9 |
-| slice_offset | 60 (0) | 66.3 | 1.4 |
-| agreement | 2 (0) | 45.8 | 24.0 |
-| slice_recovery | 5 (0) | 43.9 | 10.2 |
-| clkgen_timing | 10 (5) | 16.4 | 1.8 |
-| ladder_kick | 5 (0) | 10.9 | 2.5 |
-| adc_power | 1 (0) | 7.7 | 7.7 |
-| bootstrap_line | 6 (1) | 5.4 | 0.9 |
-| slice_decision | 10 (0) | 2.7 | 0.3 |
-| encoder_flow | 1 (0) | 0.9 | 0.9 |
-| layout_rules | 10 (5) | 0.2 | 0.1 |
-| latch_decision | 5 (0) | 0.2 | 0.0 |
-| encoder_check | 2 (1) | 0.2 | 0.1 |
+| model | 12 (2) | 233.1 | 27.6 |
+| adc_ramp | 6 (0) | 188.2 | 33.1 |
+| slice_offset | 60 (0) | 100.0 | 2.2 |
+| slice_recovery | 5 (0) | 79.9 | 18.5 |
+| agreement | 2 (0) | 72.8 | 37.6 |
+| clkgen_timing | 10 (5) | 27.1 | 3.0 |
+| ladder_kick | 5 (0) | 19.9 | 4.4 |
+| adc_power | 1 (0) | 12.2 | 12.2 |
+| bootstrap_line | 6 (1) | 9.3 | 1.7 |
+| slice_decision | 10 (0) | 4.3 | 0.5 |
+| encoder_flow | 1 (0) | 1.6 | 1.6 |
+| encoder_check | 2 (1) | 0.3 | 0.1 |
+| latch_decision | 5 (0) | 0.2 | 0.1 |
+| layout_rules | 10 (5) | 0.1 | 0.1 |
 | preamp_loop | 5 (0) | 0.1 | 0.0 |
 
 | Part of the run | Core minutes | Budget |
 |---|---|---|
-| slice_offset | 66.3 | 25 |
-| model, with its fault reruns | 213.3 | 50 |
-| adc_ramp | 136.5 | 60 |
-| adc_power and agreement | 53.5 | 16 |
-| slice_recovery | 43.9 | 15 |
-| the other benches | 37.0 | 34 (with the layout checks, flow, build and tests) |
-| every bench run | 550.6 | 200 (the whole CI run) |
+| slice_offset | 100.0 | 25 |
+| model, with its fault reruns | 233.1 | 50 |
+| adc_ramp | 188.2 | 60 |
+| adc_power and agreement | 85.0 | 16 |
+| slice_recovery | 79.9 | 15 |
+| the other benches | 63.0 | 34 (with the layout checks, flow, build and tests) |
+| every bench run | 749.3 | 200 (the whole CI run) |
 
-The whole run took 117 minutes (7022 s) on 8 cores and 547 CPU minutes, against 30 minutes
-and 200 CPU minutes, and close to CI's 120 minutes; the CI run of 4040170, before the
-bootstrap, took 52 minutes and 304 CPU minutes. The model's runs more than doubled (13 to 16
-minutes each against 6.5), since its kick deck now samples 32 cycles of the sine to read the
-held sine's dependence on the level and starts from an `op` point. signoff starts the rows'
-runs in the order of the rows, the locked rows first and each row's corners in the locked
-order, as many at once as there are cores, and plants the faults only after every row has
-run, rerunning each fault's row two runs at a time. `signoff help` does not say this. It was
-read in the tool's own source (`cli.py`, `checks/spec.py` and `checks/project.py`) and
-matched the run folders' start times of the CI run of 4040170. What is over its budget is
-listed in `signoff/pending` (`ci_cpu_time`), with the attempts on each bench in
-`doc/attempts/` (`ramp_cpu_time.md`, `offset_cpu_time.md`, `recovery_cpu_time.md`,
-`model_cpu_time.md`, `short_benches_cpu_time.md`). Device evaluation of the extracted
-slices, 121 MOS each, takes over 90 % of every run.
+The whole run took 115 minutes (6900 s) on 8 cores and 749 CPU minutes, against 30 minutes
+and 200 CPU minutes, and within CI's 120 minutes by 5. The rows took 94 minutes (5637 s) and
+the faults 19 (1143 s). The CI run of 8a4eb82, the same circuits with the model's kick deck
+sampling 32 sine cycles, took 161 minutes (9667 s) and 788 CPU minutes on this machine, 117
+minutes of it in the rows and 42 in the faults, and a landing run of the same design did not
+finish within CI's 120 minutes. Three changes came between them (`doc/attempts/model_cpu_time.md`,
+attempt 3): the kick deck samples 24 sine cycles, so a model run took 15.3 to 27.6 minutes
+against 16.8 to 29.7; the agreement at ss_cold, the longest own run, leads the own rows and
+started 58.7 minutes after the first run against 80.2; and the ladder fault is judged on the
+typical corner's yield, whose two runs rerun in one round, where the slow corners' four took
+two. Of the benches that did not change, the six ramps took 13 % more core time than in the
+run of 8a4eb82 (188.2 minutes against 166.7), the offset and recovery searches 2 and 4 % more
+and `adc_power` 34 % more, while `clkgen_timing` and `bootstrap_line` took 7 and 10 % less,
+so the two runs' speeds differ by bench and compare only roughly. signoff starts the rows' runs in
+the order of the rows, the locked rows first and each row's corners in the locked order, as
+many at once as there are cores, and plants the faults only after every row has run, giving
+each of the four faults a quarter of the cores. `signoff help` does not say this. It was read
+in the tool's own source (`cli.py`, `checks/spec.py` and `checks/project.py`) and matched the
+run folders' start times. What is over its budget is listed in `signoff/pending`
+(`ci_cpu_time`), with the attempts on each bench in `doc/attempts/` (`ramp_cpu_time.md`,
+`offset_cpu_time.md`, `recovery_cpu_time.md`, `model_cpu_time.md`,
+`short_benches_cpu_time.md`). Device evaluation of the extracted slices, 121 MOS each, takes
+over 90 % of every run.
 
 ### Open items
 
 The slice's memory of the previous sample is the main open item. The bootstrapped input
 gates brought the middle of the range from 13.2 mV to 1.95 mV at ss_cold, and the low end now
-sets the row at 5.37 mV (ss_cold) and 5.86 mV (ss_hot) against 3.1 mV: the line opens the
+sets the row at 5.86 mV at ss_cold and at ss_hot against 3.1 mV: the line opens the
 input gate about 0.4 ns into p1 at ss_cold, and the bottom plate of a low input floats
 meanwhile (`doc/attempts/recovery_shift.md`, attempts 6 to 9 and the 1.8 pF capacitor's side effect). Both tap rows carry three
 attempts each and are held as out of reach (`doc/attempts/ladder_tap_error.md`,
@@ -218,8 +220,8 @@ into p1 and is still 13.9 mV above its source at a sampling instant near the tro
 that the model carries through its kick term (`doc/attempts/recovery_shift.md`, end). After a
 step between the middles of codes 0, 8 and 15 the whole circuit can read one code off at
 ss_cold and ss_hot (seen through 50 ohm, and through 5 ohm at ss_cold on falls from 15 to 8),
-which the slice row, with one slice on its own input line, does not show. The CI run failed
-on the ladder fault's model rerun and is over its time and CPU budget (`signoff/pending`).
+which the slice row, with one slice on its own input line, does not show. The CI run is over
+its time and CPU budget, and within CI's 120 minutes by 5 on this machine (`signoff/pending`).
 
 The error-and-noise model (`doc/model.md`) takes its parameters from block runs that the
 `model` bench makes at each corner and mismatch sample: 32 slices in four decks of eight,
@@ -228,8 +230,8 @@ previous sample and decision time, eight ladder instances, the ladder with its f
 slices and the bootstrap for the kick at the sampling instant and the held sine's gain and
 lag as functions of the input level, and the preamp's `.noise`, whose comparator noise is an
 estimate. Its yield is 100 % in all four runs at ss_cold and ss_hot and 99.97 to 100 % at
-every other corner. Its near-Nyquist SNDR reads 23.97 to 25.42 dB over the ten runs. At
-ss_cold the slices keep 0.52 to 0.57 % of a previous sample's distance from the tap, against
+every other corner. Its near-Nyquist SNDR reads 23.96 to 25.42 dB over the ten runs. At
+ss_cold the slices keep 0.55 to 0.59 % of a previous sample's distance from the tap, against
 3.3 to 3.4 % before the bootstrap, and the held sine's gain is 0.93 at 0.6 V and 0.91 to
 0.96 over the range.
 

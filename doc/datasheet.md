@@ -55,9 +55,8 @@ and the pipeline takes two more, and the first capture holds the latches' power-
 ## Results
 
 Every figure below comes from the whole sign-off run that `.ci/run` made on a clean clone of
-commit aba53cc, with an empty HOME, on 8 cores (117 minutes). That run **exited 1**: the rerun
-of the model's yield under the planted ladder fault gave no value at ss_cold sample 2, so the
-fault check failed; every row held or is listed in `signoff/pending`. "Extracted" is the drawn
+commit b7fd275, with an empty HOME, on 8 cores (115 minutes). That run exited 0: every row held
+or is listed in `signoff/pending`, and every planted fault was caught. "Extracted" is the drawn
 slice extracted by Magic (capacitance only) with the other blocks on the schematic; "model"
 is the error-and-noise model with parameters from block runs on the extracted slice at the
 same corner; "logic" is Icarus or the routed encoder. The ramps and the agreement's sine run
@@ -66,31 +65,30 @@ transistors.
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| Residual offset sigma, 30 mismatch samples | at most 5 mV | 1.68 mV; 1.84 mV | ss_cold; ss_hot | extracted |
-| Latch decision time, 7.8 mV at the slice input | at most 1.6 ns | 0.897 ns (worst) | ss_cold | extracted |
+| Residual offset sigma, 30 mismatch samples | at most 5 mV | 1.68 mV; 1.85 mV | ss_cold; ss_hot | extracted |
+| Latch decision time, 7.8 mV at the slice input | at most 1.6 ns | 0.898 ns (worst) | ss_cold | extracted |
 | Auto-zero loop phase margin | at least 60 deg | 96.7 deg (worst) | ff_cold | schematic |
 | Max \|DNL\|, 128-sample ramp | at most 0.5 LSB | 0.075 LSB | tt | extracted |
 | Max \|DNL\| and \|INL\|, ramp | | at most 0.15 and 0.23 LSB | every corner | extracted |
 | Codes present, falling code steps | 16, 0 | 16, 0 | every corner | extracted |
-| Power, 250 MS/s, near-Nyquist full-scale sine | at most 8 mW | 6.81 mW | tt | extracted |
+| Power, 250 MS/s, near-Nyquist full-scale sine | at most 8 mW | 6.82 mW | tt | extracted |
 | Codes present at 350 MS/s (stretch) | 16 | 16 | tt | extracted |
-| Setup and hold of the thermometer bits at the capture flops | at least 0.21 and -0.03 ns | 0.962 ns (ss_hot), 1.080 ns (ff_cold) | every corner | extracted |
-| Input gate resistance at the sampling instant, 0.35 to 0.85 V | at most 0.25 kohm | 0.090 (ff_cold) to 0.179 kohm (ss_cold) | every corner | schematic |
+| Setup and hold of the thermometer bits at the capture flops | at least 0.21 and -0.03 ns | 0.882 ns (ss_hot), 1.083 ns (ff_cold) | every corner | extracted |
+| Input gate resistance at the sampling instant, 0.35 to 0.85 V | at most 0.25 kohm | 0.090 (ff_cold) to 0.176 kohm (ss_cold) | every corner | schematic |
 | Largest oxide voltage of the bootstrap, held 200 ps | at most 1.32 V | 1.32 V (1.3223 V unrounded) | ff_cold | schematic |
-| Slice threshold shift after a full-scale step | at most 3.1 mV | 0.24 to 0.49 mV; 5.37 and 5.86 mV (unmet) | tt, ff; ss_cold and ss_hot | extracted |
-| Model yield, 10,000 trials, max \|DNL\| and \|INL\| within 0.75 LSB | at least 95 % | 100 % in both samples | ss_cold, ss_hot | model |
-| Model SNDR, 4096-sample sine at 2047/4096 fs (stretch) | at least 23.5 dB | 23.97 dB worst (ss_hot), 23.97 to 25.42 dB over the ten runs | every corner, 2 samples | model |
-| Model against transistors, 64-sample sine at 31/64 fs | at most 1.5 dB | 0.65 dB (24.77 dB on transistors, 25.42 dB in the model); 0.08 dB (24.23 and 24.15 dB) | tt; ss_cold | model; extracted |
+| Slice threshold shift after a full-scale step | at most 3.1 mV | 0.24 to 0.49 mV; 5.86 mV at both (unmet) | tt, ff; ss_cold and ss_hot | extracted |
+| Model yield, 10,000 trials, max \|DNL\| and \|INL\| within 0.75 LSB | at least 95 % | 100 % in both samples | ss_cold, ss_hot, tt | model |
+| Model SNDR, 4096-sample sine at 2047/4096 fs (stretch) | at least 23.5 dB | 23.96 dB worst (ss_hot), 23.96 to 25.42 dB over the ten runs | every corner, 2 samples | model |
+| Model against transistors, 64-sample sine at 31/64 fs | at most 1.5 dB | 0.65 dB (24.77 dB on transistors, 25.42 dB in the model); 0.20 dB (24.23 and 24.04 dB) | tt; ss_cold | model; extracted |
 | Encoder bench failures, unknown outputs after reset | 0, 0 | 0 of 32,788 vectors, 0 | RTL and gates | logic |
 | Encoder setup and hold slack, routed | at least 0 ns | 0.381 ns, 0.118 ns | slow and fast, 5 % derate | logic |
 | Encoder detailed-route violations | 0 | 0 | | logic |
 
 Figures not met are listed with their reasons in `signoff/pending`: the slice's threshold
-shift after a full-scale step at ss_cold and ss_hot (5.37 and 5.86 mV against 3.1 mV, on the
-low end of the range), the tap errors after the p2 kick (17.8 to 33.4 mV against 1 mV,
-common mode at the preamp) and at the sampling instant (5.4 to 7.4 mV against 1 mV), both
-held as out of reach after three attempts each, the CI time, and the ladder fault's model
-rerun that gave no value.
+shift after a full-scale step at ss_cold and ss_hot (5.86 mV at both against 3.1 mV, on the
+low end of the range), the tap errors after the p2 kick (17.8 to 33.5 mV against 1 mV,
+common mode at the preamp) and at the sampling instant (5.3 to 7.5 mV against 1 mV), both
+held as out of reach after three attempts each, and the CI time.
 
 In the whole circuit at ss_cold and ss_hot, a sample that follows a step between the middles
 of codes 0, 8 and 15 can read one code off. Runs of `lofaz_adc` outside the benches, with the
@@ -107,13 +105,13 @@ the fifth clk edge after reset, from each bench source, with the encoder on tran
 | Supply | What it feeds | tt |
 |---|---|---|
 | avdd | fifteen slices (preamps, latches), the bias block and the input gates' bootstrap | 3.80 mW |
-| dvdd | clock generator, phase lines, the bootstrap's clocks and encoder | 2.38 mW |
+| dvdd | clock generator, phase lines, the bootstrap's clocks and encoder | 2.39 mW |
 | vrefp, vrefn | ladder | 0.63 mW |
-| all | | 6.81 mW |
+| all | | 6.82 mW |
 
 The power bench runs at tt only. Before the bootstrap (CI run of 4040170) it read 6.48 mW,
-avdd 3.53 mW and dvdd 2.32 mW. The clock generator and its phase lines alone take 1.43 mW
-(ss_cold) to 2.39 mW (ff_hot) in `clkgen_timing`.
+avdd 3.53 mW and dvdd 2.32 mW. The clock generator and its phase lines alone take 1.44 mW
+(ss_cold) to 2.40 mW (ff_hot) in `clkgen_timing`.
 
 ## Model
 
@@ -125,17 +123,17 @@ for the DNL and INL yield and converts a 4096-sample sine at 2047/4096 of the sa
 
 | Parameter (model bench, same run) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Offset sigma over 32 slices | 2.28 mV, 2.62 mV | 1.74 mV, 2.00 mV | 1.67 mV, 1.78 mV | 2.46 mV, 2.75 mV | 3.23 mV, 3.71 mV |
-| Memory, shift per volt of previous input | +0.24 %, +0.24 % | -0.57 %, -0.52 % | -0.25 %, -0.26 % | +0.10 %, +0.09 % | +0.09 %, +0.09 % |
+| Offset sigma over 32 slices | 2.29 mV, 2.61 mV | 1.77 mV, 2.01 mV | 1.59 mV, 1.78 mV | 2.44 mV, 2.82 mV | 3.21 mV, 3.74 mV |
+| Memory, shift per volt of previous input | +0.24 %, +0.24 % | -0.59 %, -0.55 % | -0.27 %, -0.27 % | +0.09 %, +0.09 % | +0.09 %, +0.09 % |
 | Ladder segment sigma | 0.61 %, 0.62 % | 0.61 %, 0.63 % | 0.64 %, 0.66 % | 0.57 %, 0.58 % | 0.60 %, 0.61 % |
-| Kick at the sampling instant, range over taps | -3.1 to 2.8 mV; -3.7 to 3.6 mV | -5.6 to 6.2 mV; -5.9 to 6.8 mV | -4.9 to 5.7 mV; -5.1 to 6.3 mV | -2.9 to 0.5 mV; -3.7 to 1.5 mV | -3.5 to 0.8 mV; -4.4 to 1.8 mV |
-| Held sine's gain at 121 MHz and 0.6 V | 0.957, 0.956 | 0.931, 0.931 | 0.925, 0.925 | 0.968, 0.968 | 0.964, 0.964 |
-| Held sine's gain from 0.36 to 0.84 V | 0.947 to 0.957 | 0.912 to 0.957 | 0.907 to 0.943 | 0.960 to 0.968 | 0.956 to 0.964 |
+| Kick at the sampling instant, range over taps | -3.1 to 2.7 mV; -3.8 to 3.5 mV | -5.6 to 6.4 mV; -5.9 to 6.8 mV | -4.8 to 5.9 mV; -5.1 to 6.4 mV | -3.0 to 0.5 mV; -3.7 to 1.6 mV | -3.4 to 0.8 mV; -4.5 to 1.8 mV |
+| Held sine's gain at 121 MHz and 0.6 V | 0.954, 0.953 | 0.927, 0.926 | 0.917, 0.917 | 0.968, 0.967 | 0.964, 0.963 |
+| Held sine's gain from 0.36 to 0.84 V | 0.947 to 0.954 | 0.912 to 0.956 | 0.907 to 0.943 | 0.959 to 0.968 | 0.955 to 0.964 |
 | Noise a decision (kT/C and preamp, estimate) | 674 uV, 680 uV | 534 uV, 538 uV | 714 uV, 720 uV | 613 uV, 618 uV | 824 uV, 832 uV |
-| Decision time constant | 24 ps, 26 ps | 91 ps, 87 ps | 61 ps, 65 ps | 15 ps, 13 ps | 17 ps, 15 ps |
-| Overdrive still undecided when the latch window closes | below 1 fV | 375 uV, 346 uV | 289 uV, 385 uV | below 1 fV | below 1 fV |
+| Decision time constant | 27 ps, 25 ps | 86 ps, 88 ps | 60 ps, 65 ps | 15 ps, 14 ps | 30 ps, 16 ps |
+| Overdrive still undecided when the latch window closes | below 1 fV | 308 uV, 365 uV | 260 uV, 401 uV | below 1 fV | below 1 fV |
 | Yield, 10,000 trials | 100.00 %, 100.00 % | 100.00 %, 100.00 % | 100.00 %, 100.00 % | 100.00 %, 100.00 % | 100.00 %, 99.97 % |
-| Near-Nyquist SNDR | 25.07 dB, 24.32 dB | 24.08 dB, 23.98 dB | 23.97 dB, 24.02 dB | 25.42 dB, 24.80 dB | 24.83 dB, 24.14 dB |
+| Near-Nyquist SNDR | 25.00 dB, 24.27 dB | 24.07 dB, 23.98 dB | 23.96 dB, 24.12 dB | 25.42 dB, 24.74 dB | 24.79 dB, 24.09 dB |
 
 Two values in a cell are the two mismatch samples. The offset sigma here spans slices on
 every tap, so it holds the offset's change along the range as well as the mismatch; the
@@ -172,7 +170,7 @@ run named above; the layout picture by `make picture`.
 - The model's yield takes the DNL and INL of a slow ramp from the thresholds alone; its sine
   takes the held sine's gain and lag from 121 MHz, as quadratic functions of the input level.
 - The input gates' bootstrap is schematic with estimated wire loads (90 fF of line, 15 fF on
-  p1r_n, 3 fF on each internal logic net, added after the CI run named above); its share of
+  p1r_n, 3 fF on each internal logic net); its share of
   the power is not split out.
 - Benches that hold more bootstraps than the macro's one feed the extra ones from ideal copies
   of the generator's p1e and p1r_n (six in `slice_recovery`, seven in each of the model's

@@ -5,9 +5,9 @@ taken from block runs that the `model` bench makes at its own corner and mismatc
 (`model/slices.py`, `model/blocks.py`, `model/params.py`). It judges what transistor runs
 are too short for: the DNL and INL yield over 10,000 macros and the SNDR of a long
 near-Nyquist sine. The `agreement` bench compares it with the whole circuit on transistors,
-at tt and at ss_cold, on a 64-sample coherent sine at 31/64 fs: in the CI run of aba53cc the
-gap is 0.65 dB at tt (24.77 dB on transistors, 25.42 dB in the model) and 0.08 dB at ss_cold
-(24.23 and 24.15 dB), against 1.5 dB; both runs are one mismatch sample each.
+at tt and at ss_cold, on a 64-sample coherent sine at 31/64 fs: in the CI run of b7fd275 the
+gap is 0.65 dB at tt (24.77 dB on transistors, 25.42 dB in the model) and 0.20 dB at ss_cold
+(24.23 and 24.04 dB), against 1.5 dB; both runs use the corner's models without mismatch.
 
 ## Equations
 

@@ -174,6 +174,23 @@ not the 22 % of its span: the two runs had different loads, and the slice decks,
 change, took 24 and 9 % longer in this run than in the CI run, so the machine's speed moved by more
 than the saving. The span is what the change fixes; the time of a CI run tells the rest.
 
+Measured in the CI run of b7fd275 against that of 8a4eb82 (clean clones, 8 cores, the ten
+model runs of the rows):
+
+| | CI run of 8a4eb82 | CI run of b7fd275 |
+|---|---|---|
+| Kick deck's transient, ten runs | 5755 s (463 to 663 s) | 4497 s (354 to 538 s), 78 % |
+| Slice decks, ten runs | 6664 s | 6711 s |
+| A model run | 16.8 to 29.7 minutes | 15.3 to 27.6 minutes |
+| Yield | 100 % in all ten runs but 99.97 % at ff_hot sample 2 | the same |
+| Near-Nyquist SNDR | 23.94 to 25.45 dB | 23.96 to 25.42 dB |
+| Agreement, tt; ss_cold | 0.65 dB; 0.08 dB | 0.65 dB; 0.20 dB |
+
+The transient took 78 % of its time, as its span predicted, while the slice decks, which did
+not change, took what they took before. The agreement at tt gave the same 64 codes, and at
+ss_cold the model's SNDR moved from 24.15 to 24.04 dB against 24.23 dB on transistors.
+
 The ladder fault is now judged on the typical corner's yield (`model_yield_typical`), whose
 pair of runs signoff reruns in one round on the fault's share of the cores, where the slow
-corners' four runs took two (41.7 minutes in the CI run of 8a4eb82).
+corners' four runs took two: the faults took 1143 s in the CI run of b7fd275 against 41.7
+minutes in that of 8a4eb82, and the fault read a yield of 0 % in both runs at tt.

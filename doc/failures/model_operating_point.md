@@ -109,4 +109,6 @@ preamp node within 0.1 mV of the guessed point but the SR latches' outputs and t
 two inner nodes, which nothing holds firmly in p1; at ss_hot it was still in its transient
 ramp after 3.5 minutes, where the guesses took 9 to 16 s, and under the fault at ss_hot it
 failed after 466 s where the guesses took 117 s. `op` therefore starts from the guesses and
-falls back to the start without them. No CI run has been made with it.
+falls back to the start without them. In the CI run of 8a4eb82 all four reruns under the
+fault found their points from the guesses (14 to 192 s) and read a yield of 0 %. The fault is
+now judged on the yield at tt (`model_yield_typical`), whose two runs rerun in one round.
