@@ -232,12 +232,12 @@ def noise(corner, folder):
 
 KICK_LEVELS = (0.45, 0.75)
 KICK_INSTANTS = (2, 4)           # clk falls whose sampling instants are read at a steady input
-# The first sine sample comes 3 ns after the sine and the step back to its centre start, and
-# sits 2 to 9 mV off a fit through the rest, so it is read but not fitted. The 23 fitted samples
-# hold 23 of the sine's 64 phases, 50 to 174 and 236 to 349 degrees, so both slopes are seen
-# near the peaks only. Refitted so from the 32 samples of the CI run of 8a4eb82, the gain moved
-# by at most 0.8 % and the lag by at most 0.31 degrees at every level and corner (doc/attempts/
-# model_cpu_time.md, attempt 3); the deck is 32 ns shorter.
+# The first sine sample comes 3 ns after the sine and the step back to its centre start; in
+# four model runs of the CI run of 8a4eb82 it sat 1.6 to 8.8 mV off a fit through the last 16,
+# so it is read but not fitted. The 23 fitted samples hold 23 of the sine's 64 phases, 50 to
+# 174 and 236 to 349 degrees, so both slopes are seen near the peaks only. Refitted so from
+# that run's 32 samples, the gain moved by at most 0.8 % and the lag by at most 0.31 degrees at
+# every level and corner (doc/attempts/model_cpu_time.md, attempt 3); the deck is 32 ns shorter.
 TRACK_SAMPLES = 24
 TRACK_SETTLE = 1
 TRACK_INSTANTS = range(5, 5 + TRACK_SAMPLES)
