@@ -50,7 +50,7 @@ commit b7fd275 on 2026-12-27, with an empty HOME, on 8 cores, with nothing else 
 took 115 minutes (6900 s) and exited 0: `signoff/lofaz.toml` ended SIGNOFF OPEN, with every
 failed row listed in `signoff/pending`, and `signoff/lofaz_slice.toml` ended SIGNOFF PASS. All
 four planted faults of the macro and the slice's layout fault were caught. The commits after
-b7fd275 change only documents.
+b7fd275 change only documents and one code comment.
 
 In this run the nmos of the fifteen input gates is driven by the bootstrap in every bench
 that holds a slice and in the macro, the model reads the held sine's gain and lag as
